@@ -1,0 +1,48 @@
+gain stage loop gain by double injection
+.include spice/gain_stage.spice
+.include spice/buffer.spice
+
+vsup vdd 0 {vdd}
+vsup_buf vdd_buf 0 {vdd}
+bref vref06 0 v = 0.6 + 1m * (temper - 27)
+Rsource vref06 in 50k
+Csource in 0 300f
+Ibias_gain ib_gain 0 1u
+Ibias_buf ib_buf 0 1u
+
+xgain in out vref06 vdd 0 ib_gain sum ota_inn gain_stage_open
+vinj ota_inn sum dc 0 ac 1
+iinj 0 sum dc 0 ac 0
+Cw_in in 0 30f
+Cw_out out 0 30f
+xbuf out buf_out vdd_buf 0 ib_buf buffer
+Cload buf_out 0 5p
+
+.control
+set num_threads=1
+save v(out) v(sum) v(ota_inn) i(vinj) i(vsup)
+op
+let out_dc = v(out)
+let sum_dc = v(sum)
+let idd_ua = -i(vsup) * 1e6
+print out_dc sum_dc idd_ua
+
+ac dec 20 1 1g
+let va1 = v(sum)
+let vb1 = v(ota_inn)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1 1g
+let iy = -i(vinj)
+let tv = -ac1.va1 / ac1.vb1
+let ti = (1 - iy) / iy
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop_gain)
+let loop_deg = cph(loop_gain) * 180 / pi
+meas ac f_unity_hz when loop_db=0 fall=1
+meas ac phase_unity find loop_deg at=f_unity_hz
+let pm_gain_deg = 180 + phase_unity
+meas ac loop_1k_db find loop_db at=1k
+print pm_gain_deg
+.endc
+.end

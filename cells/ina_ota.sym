@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -120 80 -120 {}
+L 4 80 -120 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -120 {}
+L 4 -100 -100 -80 -100 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=inp dir=in}
+T {inp} -75 -106 0 0 0.12 0.12 {}
+L 4 -100 -80 -80 -80 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=inn dir=in}
+T {inn} -75 -86 0 0 0.12 0.12 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=out dir=out}
+T {out} -75 -66 0 0 0.12 0.12 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=copy dir=out}
+T {copy} -75 -46 0 0 0.12 0.12 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vdd dir=inout}
+T {vdd} -75 -26 0 0 0.12 0.12 {}
+L 4 100 -100 80 -100 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=vss dir=inout}
+T {vss} 75 -106 0 1 0.12 0.12 {}
+L 4 100 -80 80 -80 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=ib dir=in}
+T {ib} 75 -86 0 1 0.12 0.12 {}
+L 4 100 -60 80 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=vcasn dir=in}
+T {vcasn} 75 -66 0 1 0.12 0.12 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vcasp dir=in}
+T {vcasp} 75 -46 0 1 0.12 0.12 {}
+T {@symname} -40 -140 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}

@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Flicker noise of the INA's NMOS drivers and copies reaches the input times gm2 R_G/2. With I_B = 10 uA and R_G = 10 kOhm that factor is 0.8, and the channel reaches about 8.9 uVrms against 6.
+     - serious
+     - R_G = 5 kOhm, R_F = 50 kOhm, I_B = 4 uA, so the factor is about 0.17. First-stage loads are long. The follower loop gain is kept in the gain budget.
+     - The noise bench prints the integrated input-referred share of each device group (share_*_uvrms) beside vn_in_uvrms at tt.
+   * - 2
+     - A break at the inverting-input gate removes the gate capacitance from the loop node and reads the phase margin high (80 degrees on the bench against 59 in the circuit in a two-pole case).
+     - serious
+     - Double injection (a voltage run and a current run) at the _open breaks, with the loop closed at DC through the series source.
+     - The stab bench at every corner, on kapcuffamp_open, for the INA in differential and in common mode, the gain stage, the buffer and the vref06 buffer. The loop-gain formula has a unit test against a loop with a known return ratio. The planted fault weak_gain_miller must fail pm_gain.
+   * - 3
+     - The start-up figure passes a dead bias, because "within 5 % of final" holds at t = 0 when the core stays at zero.
+     - serious
+     - The start-up time is the last entry of the core current into +/-5 % of its operating-point value. No value is printed when the current ends under half of that value, and every bench fails when the operating point itself finds the core under half of its design current.
+     - The startup bench at every corner. Unit tests of the measure with a waveform that stays at zero and with one that ends low. The planted fault startup_open must fail the startup row.
+   * - 4
+     - Power-up and overload recovery run through teraohm pseudo-resistors, and the default gmin (1e-12 S across each junction) sets f_hp near 0.4 Hz and hides slow recovery.
+     - serious
+     - gmin is lowered to 1e-15 in the project's spice options. Power-up and electrode-step recovery belong to make corners.
+     - The ac bench repeats its sweep at gmin = 1e-16 and prints the shift of f_hp, held to 2 % by the project row f_hp_gmin. Power-up and step recovery are not simulated yet (make corners is not built) and stand in signoff/pending.
+   * - 5
+     - vref06 carries the whole INA output current. A reference of 300 kOhm source impedance costs 0.5 dB of gain, and the INA offset current moves vref06.
+     - moderate
+     - vref06 is driven by a follower (ref_ota) with 10 kOhm or less up to 10 kHz and 5 uA either way.
+     - The ac bench prints v(vref06)/v(out) at 1 kHz (vref06_to_out_db). Every bench prints the DC level of vref06.
+   * - 6
+     - vcasn and vcasp had no source, so the operating point is singular or the cascodes are off.
+     - moderate
+     - ina_cascodes makes both from ib_ina inside the INA.
+     - Every bench prints vcasn_v and vcasp_v from its operating point.
+   * - 7
+     - The buffer's lvt pair cannot take the top of the swing at ss, -20 C, 1.6 V with a flat 0.6 V output level, so the tail collapses at the peak and THD fails.
+     - moderate
+     - vref06 rises about 1 mV/K. The buffer pair is sized for V_SG of 0.65 V or less at ss, -20 C.
+     - The thd bench at every corner prints the least V_SD of the buffer's tail over the output swing (buffer_tail_vsd_min_v). The ss, 85 C, 1.6 V crossing belongs to make corners, which is not built yet.
+   * - R1
+     - Once the INA is drawn, pm_ina would be judged on ina_open, which stays a schematic because the drawn ina ties x_p and x_n to the inverting inputs in metal. The extracted wiring on the first-stage outputs and on x_p and x_n would then be missing from the margin.
+     - serious
+     - Draw, check and extract ina_open itself with x_p, fb_p, x_n and fb_n as pins, keep ina as the wrapper that ties them, and run stab on the extracted ina_open.
+     - Nothing yet, because no block is drawn. The rule is written into the layout item of signoff/pending.
+   * - R2
+     - The vref06 buffer is a feedback amplifier whose loop was closed inside the bias leaf with no break, so its margin was never measured while it carries the whole INA output current.
+     - moderate
+     - The buffer is its own leaf (ref_ota). The bias level has a bias_open variant that brings out its inverting input (ref_inn), and bias is the wrapper that ties it to vref06. vcm05 is a passive level with no loop.
+     - The stab bench measures it with its real load (R_F, the gain stage input and wiring) and the project row pm_ref holds it to 55 degrees at every corner.

@@ -1,0 +1,28 @@
+# Channel
+
+kapcuffamp_open (spice/kapcuffamp.spice) joins the four blocks and brings every loop break out as a port: x_p, fb_p, x_n and fb_n of the INA, sum and ota_inn of the gain stage, buf_fb of the buffer, and vref06 and ref_inn of the vref06 follower. kapcuffamp is the wrapper that ties each pair, so the stability bench opens all five loops in the very netlist that the other benches simulate.
+
+| Instance in kapcuffamp_open | Level | Bias input |
+|---|---|---|
+| xbias | bias_open (bias_core, ref_ota) | |
+| xina | ina_open | ib_ina, 2 uA |
+| xgain | gain_stage_open | ib_gain, 1 uA |
+| xbuf | buffer_open | ib_buf, 1 uA |
+
+## Departures from the plan
+
+The plan's bias leaf holds the vref06 buffer, whose loop then has no break. The buffer is a leaf of its own (ref_ota), and the bias level above bias_core and ref_ota has a bias_open variant, so the stability bench measures that loop with its real load. The project row pm_ref holds it to 55 degrees at every corner. vcm05 is a tap of a resistor ladder with no loop.
+
+Each level puts its 30 fF wire loads on the nets between its own children, and a net that a child level already loads gets none from the level above. The leads and ina_out carry theirs inside ina_open, and the top adds them on vcm05, vref06, the three bias lines, gain_out and out.
+
+The gain stage draws 7.2 uA against a budget of 15 uA, since a 4 uA output stage already carries a 15 kHz loop.
+
+## Failures met
+
+- The channel benches first found no subcircuit kapcuffamp, because the deck included only the top level. spice/kapcuffamp.spice now includes the four levels below it.
+- vref06 was first probed as xdut.xch.vref06. Inside the kapcuffamp wrapper it is the wrapper's own net, so it is xdut.vref06. measure/design.py keeps one table of probe paths for the channel benches and one for the stability bench.
+- The channel's f_hp (7 mHz at tt) lies below the first ac sweep's start of 0.01 Hz, and the corner was not found. The sweep starts at 0.1 mHz.
+- The noise bench's .save list left the noise analysis with nothing to keep. The deck resets it with save all before the noise run.
+- The distortion bench first scaled its drive by 0.125 mV twice and drove 0.06 mVpp out. The drive is 0.125 V over the magnitude of the 1 kHz response.
+- xschem exited with status 10, and make stopped, when a schematic port's direction disagreed with its symbol (vcm05 of lead_bias was an iopin in the schematic and an input in the symbol). The schematic now makes it an ipin.
+- The start-up bench first failed its post when the bias never started. signoff counts a failed post as a crash rather than a missed row, so the planted start-up fault was not caught. The post now leaves t_start_us out in that case, and the row fails for want of a figure.
