@@ -3,7 +3,7 @@
 .subckt gain_stage_open in out vref06 vdd vss ib sum ota_inn
 xota vref06 ota_inn out vdd vss ib gain_ota
 xcaps in sum out gain_caps
-xfb sum out fb_pseudo
+xfb sum out vss fb_pseudo
 Cw_sum sum vss 30f
 .ends gain_stage_open
 

@@ -37,6 +37,8 @@ echo "ina_out_v = $&v(ina_out)"
 echo "ina_vcasn_v = $&v(xdut.xopen.vcasn)"
 echo "ina_vcasp_v = $&v(xdut.xopen.vcasp)"
 echo "ina_tail_p_v = $&v(xdut.xopen.xota_p.tail)"
+echo "ina_o1_p_v = $&v(xdut.xopen.xota_p.o1)"
+echo "ina_d2_p_v = $&v(xdut.xopen.xota_p.d2)"
 
 ac dec 20 100 10k
 let h = v(ina_out)/(v(lead_p)-v(lead_n))
@@ -49,5 +51,17 @@ meas ac ina_gain_db find hdb at=1k
 noise v(ina_out) vsp dec 20 100 10k 1
 let vn = 2*inoise_total*1e6
 echo "ina_noise_uvrms = $&vn"
+
+* common mode at 1 khz, both leads in phase
+alter esn gain=1
+ac lin 3 900 1.1k
+let cm_p = mag(v(xdut.x_p)/v(lead_p))
+let cm_diff = 1e6*mag((v(xdut.x_p)-v(xdut.x_n))/v(lead_p))
+let cm_out = db(v(ina_out)/v(lead_p))
+meas ac ina_cm_gain find cm_p at=1k
+meas ac ina_cm_diff_ppm find cm_diff at=1k
+meas ac ina_cm_out_db find cm_out at=1k
+let cmrr = ac1.ina_gain_db - ina_cm_out_db
+echo "ina_cmrr_db = $&cmrr"
 .endc
 .end

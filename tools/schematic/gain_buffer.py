@@ -64,11 +64,14 @@ def fb_pseudo(w, l, note):
     s = Sheet(GENERATOR)
     s.port("iopin", "a")
     s.port("iopin", "b")
+    s.port("iopin", "vss")
     # gate and drain on one side, source and well on the other; pairs face each other
     chain = [("a", "n1"), ("n2", "n1"), ("n2", "n3"), ("b", "n3")]
     for k, (gate_drain, source_well) in enumerate(chain):
         s.mos(200 * k, 0, f"Mpr{k + 1}", "pfet_01v8", gate_drain, gate_drain, source_well, source_well,
               w, l, 1, note if k == 0 else None)
+    for k, net in enumerate(["n1", "n2", "n3"]):
+        s.wire(100 + 200 * k, 200, net)
     s.write("cells/fb_pseudo.sch")
 
 
@@ -93,4 +96,4 @@ if __name__ == "__main__":
     fb_pseudo(0.42, 1, "small W and high V_T for the least leakage")
     gain_caps(7, 7, 50, "C_in 50 units around C_f, 100 fF each")
     symbol("cells/gain_caps.sym", [("in", "inout", -80, 0), ("sum", "inout", 0, 60), ("out", "inout", 80, 0)])
-    symbol("cells/fb_pseudo.sym", [("a", "inout", -80, 0), ("b", "inout", 80, 0)])
+    symbol("cells/fb_pseudo.sym", [("a", "inout", -80, 0), ("b", "inout", 80, 0), ("vss", "inout", 0, 60)])

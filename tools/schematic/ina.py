@@ -3,11 +3,11 @@
 from sheet import Sheet, column_symbol
 
 GENERATOR = "tools/schematic/ina.py"
-LVT, NMOS = "pfet_01v8_lvt", "nfet_01v8"
+LVT, NMOS, NMOS_LVT = "pfet_01v8_lvt", "nfet_01v8", "nfet_01v8_lvt"
 
 TAIL_W, TAIL_NF = 36, 6
 INPUT_W, INPUT_L, INPUT_NF = 200, 4, 20
-LOAD_W, LOAD_L, LOAD_NF = 30, 20, 2
+LOAD_W, LOAD_L, LOAD_NF = 60, 20, 2
 DEGENERATION_L = 147
 SOURCE_W, SOURCE_NF = 24, 4
 DRIVER_W, DRIVER_L, DRIVER_NF = 30, 8, 2
@@ -31,9 +31,9 @@ def ina_ota():
     s.mos(-200, -150, "M1", LVT, "o1", "inp", "tail", "vdd", INPUT_W, INPUT_L, INPUT_NF,
           f"weak inversion at 3 ua, {INPUT_W * INPUT_L} um2 for flicker, well on vdd for v_sd")
     s.mos(200, -150, "M2", LVT, "d2", "inn", "tail", "vdd", INPUT_W, INPUT_L, INPUT_NF, "matched to M1, own instance")
-    s.mos(200, 0, "M3", NMOS, "d2", "d2", "s3", "vss", LOAD_W, LOAD_L, LOAD_NF,
-          f"{LOAD_W * LOAD_L // 2} um2 load, low gm against the pair")
-    s.mos(-200, 0, "M4", NMOS, "o1", "d2", "s4", "vss", LOAD_W, LOAD_L, LOAD_NF, "matched to M3")
+    s.mos(200, 0, "M3", NMOS_LVT, "d2", "d2", "s3", "vss", LOAD_W, LOAD_L, LOAD_NF,
+          f"{LOAD_W * LOAD_L} um2 lvt load, low v_gs puts d2 near o1 for equal pair g_ds")
+    s.mos(-200, 0, "M4", NMOS_LVT, "o1", "d2", "s4", "vss", LOAD_W, LOAD_L, LOAD_NF, "matched to M3")
     s.res(200, 150, "R3", "s3", "vss", "vss", 0.69, DEGENERATION_L, "70k degeneration, about 0.2 v drop, cuts load noise")
     s.res(-200, 150, "R4", "s4", "vss", "vss", 0.69, DEGENERATION_L, "matched to R3")
     s.mos(600, -400, "MB", LVT, "b1", "ib", "vdd", "vdd", SOURCE_W, 4, SOURCE_NF, "i_b 4 ua, two units")

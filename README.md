@@ -1,6 +1,6 @@
 # kapcuffamp
 
-kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the lead difference across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-50 V/V) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference.
+kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the difference between the two leads across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-50 V/V) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference.
 
 The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al., "A Single-Chip and Low Power CMOS Amplifier for Neural Signal Detection", Chinese Journal of Semiconductors 27(8), 2006, section 3, from 0.6 um and 2.5 V to the kit's 1.8 V devices.
 
@@ -25,28 +25,28 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 
 ## Results
 
-Last run: `signoff run signoff/kapcuffamp.toml` on this tree (SIGNOFF OPEN, 47 s on 8 cores). Every figure comes from the schematic, with junction areas and estimated wire loads. No block is drawn yet. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
+Last run: `make test` on this tree, which ran `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 46 s on 8 cores). Every figure comes from the schematic, with junction areas and estimated wire loads. No block is drawn yet. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.66 | 59.56 | 60.41 |
-| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.66 | 59.56 | 60.40 |
-| High-pass corner (Hz) | at most 250 | 0.0067 | 0.00034 | 2.96 |
-| Low-pass corner (kHz) | at least 10 | 14.9 | 11.4 | 19.7 |
-| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 (stretch 4) | 4.18 | | |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 59.9 | | |
-| PSRR at 1 kHz (dB) | at least 50 | 91.4 | 88.8 | 94.0 |
+| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.62 | 59.56 | 59.66 |
+| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.62 | 59.56 | 59.66 |
+| High-pass corner (Hz) | at most 250 | 0.0064 | 0.00033 | 2.79 |
+| Low-pass corner (kHz) | at least 10 | 14.9 | 11.3 | 19.9 |
+| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 (stretch 4) | 4.11 | | |
+| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 81.0 | | |
+| PSRR at 1 kHz (dB) | at least 50 | 91.3 | 88.8 | 93.2 |
 | THD at 0.5 Vpp out (%) | at most 1 | 0.012 | 0.013 | 0.034 |
 | Supply current at 1.8 V (uA) | at most 180 | 70.2 | | |
-| Phase margin, INA (deg) | at least 55 | 74.7 | 77.6 | 76.3 |
+| Phase margin, INA (deg) | at least 55 | 76.6 | 78.2 | 72.4 |
 | Phase margin, gain stage (deg) | at least 55 | 91.1 | 91.1 | 91.0 |
 | Phase margin, buffer with 5 pF (deg) | at least 55 | 83.3 | 84.9 | 81.0 |
-| Phase margin, vref06 follower (deg) | at least 55 | 78.1 | 80.7 | 74.5 |
+| Phase margin, vref06 follower (deg) | at least 55 | 78.1 | 80.7 | 74.4 |
 | Bias start from a 10 us ramp (us) | at most 50 | 9.7 | 10.9 | 8.5 |
-| f_hp shift at ten times lower gmin (%) | at most 2 | 5.3 | not measured | 0.07 |
+| f_hp shift at ten times lower gmin (%) | at most 2 | 5.4 | not measured | 0.07 |
 | Model gain against transistors (dB) | at most 0.5 | not built | | |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C) and fast_hot (ff, 2.0 V, 85 C, low R and C). Both stretch rows are missed (noise 4.18 against 4, CMRR 59.9 against 66). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C) and fast_hot (ff, 2.0 V, 85 C, low R and C). The CMRR stretch row is met and the noise stretch row is missed (4.11 against 4). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Building and testing
 

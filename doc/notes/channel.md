@@ -25,4 +25,5 @@ The gain stage draws 7.2 uA against a budget of 15 uA, since a 4 uA output stage
 - The noise bench's .save list left the noise analysis with nothing to keep. The deck resets it with save all before the noise run.
 - The distortion bench first scaled its drive by 0.125 mV twice and drove 0.06 mVpp out. The drive is 0.125 V over the magnitude of the 1 kHz response.
 - xschem exited with status 10, and make stopped, when a schematic port's direction disagreed with its symbol (vcm05 of lead_bias was an iopin in the schematic and an input in the symbol). The schematic now makes it an ipin.
+- The channel's CMRR was first 59.9 dB, worst of 30 samples at tt, against 58. Each INA follower had a common-mode gain of 1.0076, because its input pair ran with 0.50 V and 0.21 V of V_SD on its two sides and so with unequal output conductance. The spread of that gain between the two OTAs converted common mode into signal. Lvt first-stage loads brought both sides near 0.4 V, the follower gain to 1.0007 and the worst CMRR to 81.0 dB (doc/notes/ina.md).
 - The start-up bench first failed its post when the bias never started. signoff counts a failed post as a crash rather than a missed row, so the planted start-up fault was not caught. The post now leaves t_start_us out in that case, and the row fails for want of a figure.

@@ -54,11 +54,11 @@ Note that the DC level of `out` is set by femtoampere currents through the stack
 
 The supply current is 7.2 uA against a budget of 15 uA. The loop crosses over at 15 kHz, so a 4 uA second stage already places the output pole far above it, and more current buys nothing.
 
-fb_pseudo carries no wire-load capacitors on its three inner nodes. The cell has only the ports a and b, and a capacitor to a `vss` that is not a port lands on a floating local node.
+fb_pseudo has a vss port beside a and b, which the plan's port list lacks, so that its three inner nodes carry their 10 fF wire loads to vss. With them the channel gain at tt rose by 0.03 dB and f_hp at fast_hot fell from 2.96 Hz to 2.79 Hz (ac bench, schematic).
 
 ## Design failures
 
-Wire loads to a `vss` net inside fb_pseudo, which has no `vss` port, made a floating node through which the stack's nodes were coupled, and the operating point put `out` at 1.14 V with 0.54 V across the stack. The capacitors were removed.
+Wire loads to a `vss` net inside fb_pseudo, which then had no `vss` port, made a floating node through which the stack's nodes were coupled, and the operating point put `out` at 1.14 V with 0.54 V across the stack. The cell now has a vss port, and the loads return to it.
 
 The first OTA (pair L = 1 um, loads L = 2 um) had an open-loop gain of 69.5 dB, which cost 0.21 dB of gain. The pair was lengthened to 2 um and the loads and driver to 8 um, which gives 82.7 dB.
 
