@@ -41,7 +41,7 @@ Block testbench ina_block (leads through 1 kOhm and 100 nF, ib from a 2 uA sink,
 
 The channel noise testbench at tt gives the INA groups as follows (input-referred, both OTAs): input pairs 3.13, loads with their resistors 1.72, drivers and copies 1.55, R_G 0.90, I_B sources, tails and mirror 0.51, R_F 0.15 uVrms.
 
-Thirty mismatch samples of ina_block at tt put ina_out between 0.571 and 0.641 V (sigma 15 mV) and the gain between -19.47 and -19.01 V/V. With both leads in phase at 1 kHz, x_p - x_n stays below 132 ppm of the lead swing and the common-mode rejection of the INA alone lies between 77 and 110 dB. The channel's cmrr testbench gives 81.0 to 110.0 dB over its 30 samples at tt.
+Thirty mismatch samples of ina_block at tt put ina_out between 0.571 and 0.641 V (sigma 15 mV) and the gain between -19.47 and -19.01 V/V. With both leads in phase at 1 kHz, x_p - x_n stays below 132 ppm of the swing on the leads and the common-mode rejection of the INA alone lies between 77 and 110 dB. The channel's cmrr testbench gives 81.0 to 110.0 dB over its 30 samples at tt.
 
 The closed ina wraps ina_open as xopen. The channel's kapcuffamp_open instantiates ina_open itself as xina, so its nets are xina.vcasn, xina.copy_p and xina.xota_p.tail, and x_p and x_n are ports of kapcuffamp_open.
 
