@@ -24,7 +24,7 @@ gain_stage ties `ota_inn` to `sum` around one instance of gain_stage_open (`xsta
 
 ## Results
 
-Block testbench gain_block (50 kOhm and 330 fF source at vref06, 10 mVpp at 1 kHz, the real buffer with 5 pF as load, ideal 1 uA sinks) and gain_stab (Tian's double injection at the `sum`/`ota_inn` break, the same source and load), schematic with wire loads, gmin = 1e-15.
+Block testbench gain_block (50 kOhm and 330 fF source at vref06, 10 mVpp at 1 kHz, the real buffer with 5 pF as load, ideal 1 uA sinks) and gain_stab (Tian's double injection at the `sum`/`ota_inn` break, the same source and load), schematic with wire loads, gmin = 1e-15. These block runs were made before fb_pseudo had its vss port and inner wire loads, and were not repeated since. The channel figures in the README come from the current cell.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -54,7 +54,7 @@ Note that the DC level of `out` is set by femtoampere currents through the stack
 
 The supply current is 7.2 uA against a budget of 15 uA. The loop crosses over at 15 kHz, so a 4 uA second stage already places the output pole far above it, and more current buys nothing.
 
-fb_pseudo has a vss port beside a and b, which the plan's port list lacks, so that its three inner nodes carry their 10 fF wire loads to vss. With them the channel gain at tt rose by 0.03 dB and f_hp at fast_hot fell from 2.96 Hz to 2.79 Hz (ac bench, schematic).
+fb_pseudo has a vss port beside a and b, which the plan's port list lacks, so that its three inner nodes carry their 10 fF wire loads to vss. With them the channel gain at tt rose by 0.03 dB and f_hp at fast_hot fell from 2.96 Hz to 2.79 Hz (channel ac bench at tt and fast_hot, schematic, run before the INA's first-stage loads were changed).
 
 ## Design failures
 
