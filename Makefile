@@ -6,7 +6,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists schematics typ blocks test pytest signoff clean
+.PHONY: netlists typ blocks test pytest signoff clean
 
 netlists: $(NETLISTS)
 
@@ -15,11 +15,6 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-# the INA, gain stage and buffer schematics are typed out by these scripts
-schematics:
-	python3 tools/schematic/ina.py
-	python3 tools/schematic/gain_buffer.py
 
 typ: netlists
 	signoff sim signoff/kapcuffamp.toml tran --corner tt

@@ -37,7 +37,7 @@ STAB_SOURCE = {
 # device groups of the noise bench, first match wins
 NOISE_GROUPS = [
     ("input_pairs", r"\.xina\.xota_[pn]\.xm[12]\."),
-    ("first_stage_loads", r"\.xina\.xota_[pn]\.x(m[34]|r[34])\."),
+    ("first_stage_loads", r"\.xina\.xota_[pn]\.x(m[34]|r[34][a-h])\."),
     ("drivers_copies", r"\.xina\.xota_[pn]\.xm(d|c|cc)\."),
     ("current_sources_mirror", r"\.xina\.(xota_[pn]\.xm(t|tc|b|bc)|xmir)\."),
     ("r_g", r"\.xina\.xres\.xrg\."),

@@ -55,7 +55,7 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
 
-`make blocks` runs the block benches at tt. `make schematics` types out the INA, gain stage and buffer schematics again from tools/schematic/.
+`make blocks` runs the block benches at tt.
 
 ## Layout of the tree
 
@@ -67,5 +67,4 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
 | measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| tools/schematic/ | the scripts that type out the INA, gain stage and buffer schematics |
 | doc/ | design review table and design notes |
