@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - A break at the inverting-input gate removes the gate capacitance from the loop node and reads the phase margin high (80 degrees on the bench against 59 in the circuit in a two-pole case).
      - serious
      - Double injection (a voltage run and a current run) at the _open breaks, with the loop closed at DC through the series source.
-     - The stab bench at every corner, on kapcuffamp_open, for the INA in differential and in common mode, the gain stage, the buffer and the vref06 buffer. The loop-gain formula has a unit test against a loop with a known return ratio. The planted fault weak_gain_miller must fail pm_gain.
+     - The stab bench at every corner, on kapcuffamp_open, for the INA in differential and in common mode, the gain stage, the buffer and the vref06 buffer. The loop-gain formula has a unit test against a loop with a known return ratio. The planted fault weak_ina_miller, which types the Miller units of both INA OTAs at about a sixth of their area, must fail pm_ina.
    * - 3
      - The start-up figure passes a dead bias, because "within 5 % of final" holds at t = 0 when the core stays at zero.
      - serious
