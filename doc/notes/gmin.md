@@ -23,3 +23,20 @@ The row is unmet at tt and unmeasured at slow_cold. Three attempts were made to 
 3. A nodeset on the leads (0.45 V) in the channel, and on the summing node and output (0.553 V) in a gain stage bench alone. Neither converged at slow_cold. The gain stage alone fails there, so its loop, closed only through the stack, is the cause.
 
 gmin stays at 1e-15, where every operating point converges, and the row stands in signoff/pending with these figures.
+
+## Attempts at a more conductive stack
+
+The other way to take gmin out of f_hp is a stack whose own conductance is far above it. Five variants of fb_pseudo were run through the channel's ac testbench at the three corners (`signoff sim signoff/kapcuffamp.toml ac --corner X`, schematic, with the settled INA sizes and C_in still at 50 units). Only the netlist of fb_pseudo was changed between runs.
+
+| Stack | tt f_hp, shift | slow_cold | fast_hot f_hp | Gain at tt |
+|---|---|---|---|---|
+| 4 x pfet_01v8 0.42/1 (kept) | 6.4 mHz, 5.5 % | 0.33 mHz, shift not measured | 2.8 Hz | 59.57 dB |
+| 4 x pfet_01v8 2/1 | 15.5 mHz, 2.1 % | operating point fails | 7.1 Hz | 59.55 dB |
+| 4 x pfet_01v8 6/1 | 38.7 mHz, 0.7 % | operating point fails | 18.0 Hz | 59.38 dB |
+| 4 x pfet_01v8 16/0.5 | 95.8 mHz, 0.3 % | operating point fails | 45.1 Hz | 59.20 dB |
+| 2 x pfet_01v8 0.42/0.25 | 1.12 Hz, 0.05 % | 1.5 mHz, 45 % | 383 Hz | 59.57 dB |
+| 4 x pfet_01v8_lvt 0.42/4 | 5.05 Hz, 0.01 % | 1.9 mHz, 15 % | 689 Hz, gain 51.5 dB | 59.57 dB |
+
+With L of 1 um or more, f_hp does not depend on L (0.42/1 and 0.42/4 give 6.4 and 6.2 mHz at tt), so near zero bias the element conducts through its drain junction and f_hp scales with W. At slow_cold the kept stack reads 0.33 to 0.36 mHz whatever its width from 0.42 to 1.2 um (gain_block at slow_cold), which is the conductance of gmin itself (about 1e-15 S an element). The stack's own conductance there is below gmin, and the spread of the junction leakage from slow_cold to fast_hot exceeds the ratio of 12,000 between the fast_hot limit (200 Hz) and the slow_cold figure at which gmin moves f_hp by 2 % (about 17 mHz). Short channels conduct by subthreshold leakage instead and spread further (2 x 0.42/0.25: 383 Hz at fast_hot against 1.5 mHz at slow_cold). Every stack wider than 1.2 um also loses the slow_cold operating point: gmin stepping and source stepping fail and the transient fallback leaves the gain stage output at the rail, in gain_block as in the channel.
+
+No size of a bare pseudo-resistor stack meets f_hp_gmin at slow_cold and keeps f_hp under 200 Hz at fast_hot. The stack stays at four 0.42/1 elements, and the row stays pending. A stack whose gate is biased from a replica, so that its conductance follows a bias current instead of a junction's leakage, is the change that can meet both; it alters the gain stage's topology and needs its own review.

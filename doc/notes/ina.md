@@ -2,60 +2,63 @@
 
 Each lead drives the non-inverting input of its own ina_ota, connected as a follower, so x_p and x_n copy the leads and the difference between them appears across R_G (5 kOhm). The NMOS driver of each OTA sits under a cascoded pfet_01v8_lvt source of I_B = 4 uA and carries I_B - i (p side) or I_B + i (n side). A copy with the same gate and a cascoded drain repeats that current. The p copy feeds ina_mirror, which sources it into ina_out, and the n copy sinks straight from ina_out, so 2i flows through R_F (50 kOhm, ten R_G units) into vref06 and the gain is -20 V/V.
 
-The bias sinks 2 uA from `ib`, the gate line of a diode-connected pfet_01v8_lvt unit in ina_cascodes. The tails (6 uA), the I_B sources (4 uA) and the two 1 uA branches that make vcasn and vcasp are ratioed copies of that unit.
+The bias sinks 2 uA from `ib`, the gate line of a diode-connected pfet_01v8_lvt unit in ina_cascodes. The tails (10 uA), the I_B sources (4 uA) and the two 1 uA branches that make vcasn and vcasp are ratioed copies of that unit.
 
 ## Sizes
 
 | Group | Device | Size (W/L in um) | Operating point at tt |
 |---|---|---|---|
-| input pair | pfet_01v8_lvt, n-well on vdd | 200/4, nf = 20, 800 um2 | 3 uA, gm 55 uS, weak inversion |
-| first-stage load | nfet_01v8_lvt with res_high_po degeneration | 60/20, nf = 2, over 70 kOhm | 0.2 V across the resistor |
-| tail | pfet_01v8_lvt and lvt cascode | 36/4 under 36/1 | 6 uA |
+| input pair | pfet_01v8_lvt, n-well on vdd | 200/4, nf = 20, 800 um2 | 5 uA, weak inversion |
+| first-stage load | nfet_01v8_lvt over res_high_po degeneration | 60/20, nf = 2, over 8 units (40 kOhm) | 0.2 V across the resistor |
+| tail | pfet_01v8_lvt and lvt cascode | 60/4 under 30/1 | 10 uA |
 | I_B source | pfet_01v8_lvt and lvt cascode | 24/4 under 24/1 | 4 uA |
 | driver and copy | nfet_01v8 | 30/8, nf = 2 | gm2 R_G/2 = 0.17 |
-| copy cascode | nfet_01v8 | 10/1 | copy drain 0.43 V |
-| compensation | cap_mim_m3_1 with res_high_po | 6 pF with 33 kOhm | |
-| mirror | pfet_01v8_lvt low-voltage cascode | 24/4 under 24/1 | input 1.18 V |
+| copy cascode | nfet_01v8 | 10/1 | copy drain near 0.3 V |
+| compensation | cap_mim_m3_1 with res_high_po | four 27.5 um units (6 pF) with 7 units (35 kOhm) | |
+| mirror | pfet_01v8_lvt low-voltage cascode | 12/8 under 72/1 | |
+| vcasn, vcasp | nfet_01v8 0.42/7 diode; pfet_01v8_lvt 1.2/6 diode | 1 uA each | |
 | R_G, R_F | res_high_po, 1.41 um wide | 1 and 10 units of 20.5 um | |
 | lead bias | pfet_01v8, gate and well on vcm05 | 0.42/1 | |
+
+Every resistor of the INA (R_G, R_F, the load degeneration and the nulling resistor) is built from the one res_high_po unit of 1.41 um by 20.5 um, so that the layout draws a single unit and the resistors match as arrays.
 
 In ina_block at tt the driver gate (o1) sits at 0.61 V and the load diode (d2) at 0.73 V, so M1 and M2 have 0.50 V and 0.37 V of V_SD.
 
 ## Results
 
-Block testbench ina_block (leads through 1 kOhm and 100 nF, ib from a 2 uA sink, ina_out into 5 pF, then both leads in phase for the common-mode figures) and ina_stab (double injection at both breaks of ina_open), schematic with wire loads.
+Block testbench ina_block (leads through 1 kOhm and 100 nF, ib from a 2 uA sink, ina_out into 5 pF, then both leads in phase for the common-mode figures) and ina_stab (double injection at both breaks of ina_open), schematic with wire loads, `signoff sim benches/blocks/blocks.toml ina_block ina_stab --corner tt,slow_cold,fast_hot` with the sizes above.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain at 1 kHz (V/V) | -19.26 | -19.34 | -19.06 |
-| noise, 100 Hz to 10 kHz (uVrms) | 4.04 | 3.76 | 4.46 |
-| supply current (uA) | 31.2 | 30.8 | 31.6 |
+| gain at 1 kHz (V/V) | -19.15 | -19.25 | -18.95 |
+| noise, 100 Hz to 10 kHz (uVrms) | 3.60 | 3.40 | 3.92 |
+| supply current (uA) | 39.2 | 38.8 | 39.6 |
 | x_p, x_n (V) | 0.499 | 0.499 | 0.499 |
-| ina_out (V) | 0.600 | 0.600 | 0.601 |
-| vcasn, vcasp (V) | 1.13, 0.98 | 1.15, 0.65 | 1.11, 1.32 |
-| o1, d2 (V) | 0.61, 0.73 | 0.65, 0.80 | 0.56, 0.66 |
-| follower common-mode gain at 1 kHz | 1.0007 | 1.0005 | 1.0015 |
-| differential loop phase margin (deg) | 83 | 83 | 84 |
-| common-mode loop phase margin (deg) | 76 | 89 | 63 |
-| differential loop gain at 1 kHz (dB) | 28.5 | 30.5 | 25.8 |
+| ina_out (V) | 0.600 | 0.600 | 0.600 |
+| vcasn, vcasp (V) | 0.96, 0.89 | 1.00, 0.57 | 0.92, 1.21 |
+| o1, d2 (V) | 0.61, 0.76 | 0.65, 0.82 | 0.56, 0.69 |
+| follower common-mode gain at 1 kHz | 1.0009 | 1.0006 | 1.0019 |
+| differential loop phase margin (deg) | 84.4 | 86.6 | 84.1 |
+| common-mode loop phase margin (deg) | 73.3 | 65.6 | 58.5 |
+| differential loop gain at 1 kHz (dB) | 29.3 | 31.5 | 26.4 |
 
-The channel noise testbench at tt gives the INA groups as follows (input-referred, both OTAs): input pairs 3.13, loads with their resistors 1.72, drivers and copies 1.55, R_G 0.90, I_B sources, tails and mirror 0.51, R_F 0.15 uVrms.
+The block bench loads ina_out with 5 pF alone, and its common-mode margin at fast_hot (58.5 degrees) is lower than the channel's stab bench gives with the real load and wiring (65.4 degrees, `signoff sim signoff/kapcuffamp.toml stab --corner fast_hot`, schematic).
 
-Thirty mismatch samples of ina_block at tt put ina_out between 0.571 and 0.641 V (sigma 15 mV) and the gain between -19.47 and -19.01 V/V. With both leads in phase at 1 kHz, x_p - x_n stays below 132 ppm of the swing on the leads and the common-mode rejection of the INA alone lies between 77 and 110 dB. The channel's cmrr testbench gives 81.0 to 110.0 dB over its 30 samples at tt.
+The channel noise testbench at tt (`signoff sim signoff/kapcuffamp.toml noise --corner tt`, schematic) gives 3.68 uVrms, with the INA groups as follows (input-referred, both OTAs): input pairs 2.72, loads with their resistors 1.43, drivers and copies 1.55, I_B sources, tails and mirror 0.45 uVrms. The same bench gives 3.57 uVrms at slow_cold and 3.79 uVrms at fast_hot.
 
 The closed ina wraps ina_open as xopen. The channel's kapcuffamp_open instantiates ina_open itself as xina, so its nets are xina.vcasn, xina.copy_p and xina.xota_p.tail, and x_p and x_n are ports of kapcuffamp_open.
 
 ## Departures from the plan
 
-The n-wells of the input pairs are tied to vdd instead of the tail. The body effect lifts the common source by about 0.16 V, which gives the input devices 0.37 to 0.50 V of V_SD at tt and a first-stage gain near 200. With the wells on the tail the follower loop lost about 10 dB. The cost is tail headroom: at slow_cold the tail cascode keeps 0.09 V over its saturation voltage.
+The n-wells of the input pairs are tied to vdd instead of the tail. The body effect lifts the common source by about 0.16 V, which gives the input devices 0.37 to 0.50 V of V_SD at tt and a first-stage gain near 200. With the wells on the tail the follower loop lost about 10 dB. The cost is tail headroom. At slow_cold and 1.6 V the tail, its cascode and the input device share 1.1 V above the leads, which leaves the tail and its cascode about 0.1 V each over their saturation voltages.
 
 The first-stage loads are nfet_01v8_lvt, so that the load diode (d2) sits close to the driver gate (o1) and both input devices see nearly the same V_SD. The kit's nfet_01v8_lvt model stops at L = 20 um, so the load was widened to 60 um instead of lengthened.
 
 ina_res has no vss port, so the res_high_po body terminals and the wire loads on the inner R_F nodes go to ref (vref06). The two wire loads inside ina_mirror go to vdd for the same reason.
 
-The copy drain sits at 0.43 V instead of about 0.3 V. The driver works at 0.5 V, and a copy at 0.32 V had 0.7 % less gm through DIBL, which showed directly as gain error. At slow_cold the p copy and its cascode still have 0.4 V under the mirror input.
+The copy drain sits near 0.3 V, below the driver's 0.5 V. A copy at the lower drain voltage carries about 0.5 % less current through DIBL, which costs about 0.04 dB of INA gain on both sides alike, so it cancels in the subtraction and is absorbed where the channel gain is centred. A higher copy drain (0.43 V in the first cut) left the n copy's cascode, whose drain is ina_out, only 55 mV over saturation at fast_hot and nothing once an offset moves ina_out down by 50 mV.
 
-The Miller capacitor is 6 pF (3025 um2) per OTA, more than the few pF planned, because the gates of the driver and copy put about 2.7 pF on the first-stage output.
+The Miller capacitor is 6 pF (four units of 756 um2) per OTA, more than the few pF planned, because the gates of the driver and copy put about 2.7 pF on the first-stage output.
 
 ## Failures met
 
@@ -68,6 +71,17 @@ The first operating point failed with a singular matrix because wire loads in in
 The channel CMRR was 59.9 dB (cmrr testbench, worst of 30 samples at tt), where about 70 dB was expected. On that schematic ina_block gave a follower common-mode gain at 1 kHz of 1.0076 at tt and 1.036 at fast_hot. The loads were nfet_01v8 of 30/20, whose diode put d2 at 0.90 V at tt while o1 sat at 0.61 V, so M2 had 0.21 V of V_SD against 0.50 V for M1 and worked near the edge of saturation with a much larger output conductance. A common-mode step moves the common source almost as far as the leads while both drains stay put, so the unequal output conductances over gm1 shifted each follower by 0.76 % of the common-mode input. The mismatch of that shift between the two OTAs left up to 1490 ppm of the common-mode swing between x_p and x_n over 30 samples of ina_block at tt. Loads of nfet_01v8_lvt, 60/20 over the same 70 kOhm, bring d2 down to 0.73 V. The follower's common-mode gain is now 1.0007 at tt and 1.0015 at fast_hot, x_p - x_n stays below 132 ppm, the channel CMRR is 81.0 dB worst of 30, and the channel noise at tt is 4.11 uVrms instead of 4.18. Input devices with L = 6 um would cut the remaining error further, but they left the common-mode loop 56 degrees of margin at fast_hot in ina_stab, so they were not taken.
 
 The common-mode loop had 53 degrees of margin with 4 pF and 28 kOhm. The margin peaks sharply against the nulling resistor and falls below 40 degrees above about 55 kOhm, so the resistor was set at 33 kOhm with 6 pF, which gives 75 degrees at tt and 63 at fast_hot.
+
+Noise stood at 4.11 uVrms at tt against the stretch row's 4, with 3.13 of it from the input pairs at 3 uA a device. The tails were raised from 6 to 10 uA and the load degeneration was rebuilt from eight R_G units (40 kOhm, the same 0.2 V drop at 5 uA), which brought the channel to 3.68 uVrms at tt with the common-mode margin at 73 degrees (tt) and 65 degrees (fast_hot) in the channel's stab bench. Three further steps towards 3.5 uVrms were run on the channel noise and stab benches and not taken, because each cost the common-mode loop its margin:
+
+| Change on top of the 10 uA tails | Noise at tt (uVrms) | Common-mode margin, tt / fast_hot (deg) |
+|---|---|---|
+| input pair 320/4 | 3.47 | 61.6 at tt |
+| input pair 240/4 | 3.60 | 69.4 / 61.3 |
+| driver and copy 60/8 | 3.62 | 58.8 / 52.1 |
+| driver and copy 45/12 | 3.56 | 47.0 / 39.4 |
+
+The saturation margins (V_DS - V_DSAT, from the kit's model) of the first cut were 0.04 V at fast_hot on the mirror's input cascode MM3, 0.055 V on the n copy's cascode, and 0.08 to 0.09 V at slow_cold on the tail, I_B source and mirror devices under the cascodes. In a low-voltage cascode mirror the two devices of the input side share V_SG of the lower device, and a lvt device at ff and 85 C has too little of it when it runs in weak inversion. The mirror's lower devices were made 12/8 (the same area, in strong inversion, for a larger V_SG), its cascodes 72/1 (a smaller V_SG), vcasp's diode 1.2/6 instead of 1.2/4 (more margin under every cascode), the tail cascode 30/1 instead of 36/1, and vcasn's diode 0.42/7 instead of 0.42/14 (the copy drain from 0.43 V to about 0.3 V). With these sizes every signal-path device of the INA keeps at least 0.1 V at the three corners, the tail cascode at slow_cold with the least (0.0996 V).
 
 ## Not run
 
