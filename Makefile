@@ -6,7 +6,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists schematics typ blocks test pytest signoff clean
+.PHONY: netlists schematics typ blocks crossings test pytest signoff clean
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,11 @@ blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner tt || exit 1; \
 	done
+
+# the channel benches and the saturation margin at the corners and crossings; the record is
+# rewritten even when a figure fails, and the target then fails
+crossings: netlists
+	python3 tools/corners.py
 
 test: pytest signoff
 

@@ -1,0 +1,14 @@
+include = "tests/cases/corners/channel.limits.toml"
+
+[library]
+cells = ["ina_ota"]
+schematic = "build/netlist/{cell}.spice"
+
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+
+[[spec]]
+name = "pm_ref"
+figure = "stab.pm_ref_deg"
+min = 55

@@ -55,7 +55,7 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
 
-`make blocks` runs the block benches at tt. `make schematics` types out the INA, gain stage and buffer schematics again from tools/schematic/.
+`make blocks` runs the block benches at tt. `make crossings` runs the channel benches and a saturation-margin bench at the three corners and at six crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. It fails when any figure misses its row or is missing. `make schematics` types out the INA, gain stage and buffer schematics again from tools/schematic/.
 
 ## Layout of the tree
 
@@ -63,9 +63,10 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
-| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, and block benches |
+| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, and the crossings configuration with the saturation-margin bench (benches/corners/) |
 | measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/schematic/ | the scripts that type out the INA, gain stage and buffer schematics |
-| doc/ | design review table and design notes |
+| tools/corners.py | runs the benches at the corners and crossings and writes their record |
+| doc/ | design review table, design notes, and generated records (doc/records/) |
