@@ -35,11 +35,11 @@ A figure marked **FAIL** missed a row at that corner, gave no value, or came fro
 
 ## Summary
 
-3 of 15 rows have their worst case at a crossing: thd (ff_85c_1v6_rc_high), pm_ina (ss_m20c_1v6_rc_low), pm_gain (ss_m20c_1v6_rc_low).
+5 of 15 rows have their worst case at a crossing: gain_corners (ss_85c_1v6), psrr (ss_85c_1v6), thd (ff_85c_1v6_rc_high), main_corners (ss_85c_1v6), pm_gain (ss_m20c_1v6_rc_low).
 
 2 row results failed (f_hp_gmin at slow_cold: no value; f_hp_gmin at tt: missed on the schematic).
 
-The least margin on the INA signal path is -36.4 mV, at xina.xota_n.xmcc at ss_85c_1v6 with ina_out moved by -50.0 mV.
+The least margin on the INA signal path is 1.7 mV, at xina.xota_p.xmtc at ss_85c_1v6 with ina_out moved by -50.0 mV.
 
 ## Worst case of each row
 
@@ -47,20 +47,20 @@ The worst case is the corner where a figure lies closest to its limit, or beyond
 
 | Row | Figure | Limit | Worst | At | Crossing | signoff at that corner |
 |---|---|---|---|---|---|---|
-| gain_typ (locked) | ac.gain_db | at least 59 and at most 61 dB at tt | 59.62 | tt | no | met on the schematic |
-| gain_corners (locked) | ac.gain_db | at least 58 and at most 62 dB | 59.56 | slow_cold | no | met on the schematic |
-| f_hp (locked) | ac.f_hp_hz | at most 250 Hz | 2.788 | fast_hot | no | met on the schematic |
-| f_lp (locked) | ac.f_lp_hz | at least 10000 Hz | 11341 | slow_cold | no | met on the schematic |
-| psrr (locked) | psrr.psrr_db | at least 50 dB | 88.81 | slow_cold | no | met on the schematic |
-| thd (locked) | thd.thd_pct | at most 1 % | 0.03936 | ff_85c_1v6_rc_high | **yes** | met on the schematic |
-| supply_current (locked) | tran.idd_ua | at most 180 uA at tt | 70.17 | tt | no | met on the schematic |
-| main_typ (locked) | tran.gain_db | at least 59 and at most 61 dB at tt | 59.62 | tt | no | met on the schematic |
-| main_corners (locked) | tran.gain_db | at least 58 and at most 62 dB | 59.55 | slow_cold | no | met on the schematic |
-| pm_ina (locked) | stab.pm_ina_deg | at least 55 deg | 70.45 | ss_m20c_1v6_rc_low | **yes** | met on the schematic |
-| pm_gain (locked) | stab.pm_gain_deg | at least 55 deg | 90.93 | ss_m20c_1v6_rc_low | **yes** | met on the schematic |
+| gain_typ (locked) | ac.gain_db | at least 59 and at most 61 dB at tt | 60.07 | tt | no | met on the schematic |
+| gain_corners (locked) | ac.gain_db | at least 58 and at most 62 dB | 60.13 | ss_85c_1v6 | **yes** | met on the schematic |
+| f_hp (locked) | ac.f_hp_hz | at most 250 Hz | 2.787 | fast_hot | no | met on the schematic |
+| f_lp (locked) | ac.f_lp_hz | at least 10000 Hz | 11881 | slow_cold | no | met on the schematic |
+| psrr (locked) | psrr.psrr_db | at least 50 dB | 94.74 | ss_85c_1v6 | **yes** | met on the schematic |
+| thd (locked) | thd.thd_pct | at most 1 % | 0.04004 | ff_85c_1v6_rc_high | **yes** | met on the schematic |
+| supply_current (locked) | tran.idd_ua | at most 180 uA at tt | 78.23 | tt | no | met on the schematic |
+| main_typ (locked) | tran.gain_db | at least 59 and at most 61 dB at tt | 60.07 | tt | no | met on the schematic |
+| main_corners (locked) | tran.gain_db | at least 58 and at most 62 dB | 60.13 | ss_85c_1v6 | **yes** | met on the schematic |
+| pm_ina (locked) | stab.pm_ina_deg | at least 55 deg | 65.43 | fast_hot | no | met on the schematic |
+| pm_gain (locked) | stab.pm_gain_deg | at least 55 deg | 91.09 | ss_m20c_1v6_rc_low | **yes** | met on the schematic |
 | pm_buffer (locked) | stab.pm_buffer_deg | at least 55 deg | 80.97 | fast_hot | no | met on the schematic |
 | startup (locked) | startup.t_start_us | at most 50 us | 10.87 | slow_cold | no | met on the schematic |
-| pm_ref | stab.pm_ref_deg | at least 55 deg | 74.44 | fast_hot | no | met on the schematic |
+| pm_ref | stab.pm_ref_deg | at least 55 deg | 74.39 | fast_hot | no | met on the schematic |
 | f_hp_gmin | ac.f_hp_gmin_shift_pct | at most 2 % | **FAIL** (no value) | slow_cold | no | not measured |
 
 ## Bench tran
@@ -68,113 +68,113 @@ The worst case is the corner where a figure lies closest to its limit, or beyond
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6035 | 0.5316 | 0.6787 | 0.6686 | 0.6634 | 0.5406 | 0.54 | 0.6636 | 0.5463 |
-| gain_db | main_typ: at least 59 and at most 61 dB at tt<br>main_corners: at least 58 and at most 62 dB | 59.62 | 59.55 | 59.66 | 59.64 | 59.66 | 59.6 | 59.6 | 59.62 | 59.57 |
-| vout_pp |  | 0.4784 | 0.475 | 0.4805 | 0.4796 | 0.4807 | 0.4777 | 0.4774 | 0.4787 | 0.4758 |
-| thd_small_pct |  | 0.01045 | 0.01122 | 0.02749 | 0.03005 | 0.0042 | 0.009384 | 0.01143 | 0.03114 | 0.02429 |
-| idd_ua | supply_current: at most 180 uA at tt | 70.17 | 53.82 | 94.28 | 78.34 | 81.23 | 63.58 | 72.87 | 68.52 | 60.78 |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6031 | 0.5432 | 0.6787 | 0.6686 | 0.6634 | 0.5522 | 0.5518 | 0.6636 | 0.5901 |
+| gain_db | main_typ: at least 59 and at most 61 dB at tt<br>main_corners: at least 58 and at most 62 dB | 60.07 | 60.02 | 60.11 | 60.1 | 60.13 | 60.06 | 60.07 | 60.08 | 60.01 |
+| vout_pp |  | 0.5042 | 0.5011 | 0.5064 | 0.5058 | 0.5075 | 0.5036 | 0.504 | 0.5044 | 0.5006 |
+| thd_small_pct |  | 0.01317 | 0.01181 | 0.03693 | 0.04043 | 0.008451 | 0.01027 | 0.01284 | 0.04175 | 0.01344 |
+| idd_ua | supply_current: at most 180 uA at tt | 78.23 | 60.02 | 105 | 87.41 | 90.68 | 70.78 | 81.28 | 76.44 | 67.59 |
 
 ## Bench thd
 
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6035 | 0.5316 | 0.6787 | 0.6686 | 0.6634 | 0.5406 | 0.54 | 0.6636 | 0.5463 |
-| vout_pp |  | 0.4999 | 0.5 | 0.4999 | 0.4998 | 0.5 | 0.5 | 0.5 | 0.4998 | 0.4999 |
-| thd_pct | thd: at most 1 % | 0.01199 | 0.0129 | 0.03356 | 0.03746 | 0.004865 | 0.01069 | 0.01298 | 0.03936 | 0.03031 |
-| buffer_tail_vsd_min_v |  | 0.5132 | 0.2238 | 0.8127 | 0.4355 | 0.2737 | 0.6041 | 0.2003 | 0.4486 | 0.7655 |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6031 | 0.5432 | 0.6787 | 0.6686 | 0.6634 | 0.5522 | 0.5518 | 0.6636 | 0.5901 |
+| vout_pp |  | 0.4999 | 0.5 | 0.4998 | 0.4998 | 0.5 | 0.5 | 0.5 | 0.4998 | 0.4999 |
+| thd_pct | thd: at most 1 % | 0.01283 | 0.01174 | 0.03498 | 0.03832 | 0.008167 | 0.01007 | 0.01256 | 0.04004 | 0.01338 |
+| buffer_tail_vsd_min_v |  | 0.5135 | 0.2126 | 0.8127 | 0.4355 | 0.2737 | 0.5927 | 0.1888 | 0.4486 | 0.7226 |
 
 ## Bench psrr
 
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6035 | 0.5316 | 0.6787 | 0.6686 | 0.6634 | 0.5406 | 0.54 | 0.6636 | 0.5463 |
-| adm_db |  | 59.62 | 59.55 | 59.66 | 59.64 | 59.66 | 59.6 | 59.6 | 59.62 | 59.57 |
-| avdd_db |  | -31.72 | -29.26 | -33.57 | -31.2 | -30.56 | -32.35 | -30.3 | -30.78 | -32.95 |
-| psrr_db | psrr: at least 50 dB | 91.33 | 88.81 | 93.23 | 90.84 | 90.22 | 91.95 | 89.9 | 90.4 | 92.52 |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6031 | 0.5432 | 0.6787 | 0.6686 | 0.6634 | 0.5522 | 0.5518 | 0.6636 | 0.5901 |
+| adm_db |  | 60.07 | 60.02 | 60.11 | 60.1 | 60.13 | 60.06 | 60.07 | 60.08 | 60.01 |
+| avdd_db |  | -37.77 | -37.27 | -37.77 | -34.69 | -34.61 | -42.23 | -36.38 | -34.96 | -40.14 |
+| psrr_db | psrr: at least 50 dB | 97.85 | 97.28 | 97.88 | 94.79 | 94.74 | 102.3 | 96.45 | 95.04 | 100.2 |
 
 ## Bench stab
 
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6029 | 0.5449 | 0.6787 | 0.6686 | 0.6634 | 0.5947 | 0.5535 | 0.6636 | 0.5774 |
-| pm_ina_dm_deg |  | 83.05 | 84.46 | 81.71 | 83.59 | 82.65 | 83.11 | 82.06 | 84.7 | 83.34 |
-| fu_ina_dm_hz |  | 134320 | 107200 | 165990 | 130860 | 141310 | 134710 | 159300 | 110340 | 127950 |
-| pm_ina_cm_deg |  | 76.55 | 78.19 | 72.44 | 76.11 | 75.81 | 76.56 | 70.45 | 80.27 | 76.64 |
-| fu_ina_cm_hz |  | 866270 | 689120 | 1092100 | 858890 | 909970 | 866410 | 1046700 | 719900 | 832160 |
-| pm_ina_deg | pm_ina: at least 55 deg | 76.55 | 78.19 | 72.44 | 76.11 | 75.81 | 76.56 | 70.45 | 80.27 | 76.64 |
-| pm_gain_deg | pm_gain: at least 55 deg | 91.06 | 91.09 | 91.03 | 91.12 | 91.1 | 91.05 | 90.93 | 91.21 | 91.04 |
-| fu_gain_hz |  | 15162 | 11487 | 20248 | 15292 | 15981 | 15106 | 19210 | 12161 | 14526 |
-| pm_buffer_deg | pm_buffer: at least 55 deg | 83.28 | 84.92 | 80.97 | 82.69 | 82.57 | 83.78 | 81.88 | 84.16 | 83.75 |
-| fu_buffer_hz |  | 1008000 | 743670 | 1368100 | 1019500 | 1054900 | 995010 | 1246200 | 810320 | 971070 |
-| pm_ref_deg | pm_ref: at least 55 deg | 78.13 | 80.72 | 74.44 | 77.12 | 76.83 | 78.85 | 76.16 | 79.25 | 78.7 |
-| fu_ref_hz |  | 2682100 | 2016400 | 3631800 | 2690900 | 2778600 | 2718600 | 3369300 | 2140500 | 2617000 |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6023 | 0.5449 | 0.6787 | 0.6686 | 0.6634 | 0.5597 | 0.5543 | 0.6636 | 0.5773 |
+| pm_ina_dm_deg |  | 84.43 | 86.1 | 82.72 | 85.07 | 84.18 | 84.39 | 82.79 | 86.59 | 84.53 |
+| fu_ina_dm_hz |  | 213090 | 174130 | 256220 | 201980 | 220340 | 218980 | 255400 | 171480 | 205990 |
+| pm_ina_cm_deg |  | 73.34 | 78.59 | 65.43 | 70.56 | 69.34 | 75.22 | 66.66 | 75.78 | 74.96 |
+| fu_ina_cm_hz |  | 1763900 | 1478200 | 2029500 | 1673500 | 1850500 | 1825300 | 1995400 | 1507700 | 1686700 |
+| pm_ina_deg | pm_ina: at least 55 deg | 73.34 | 78.59 | 65.43 | 70.56 | 69.34 | 75.22 | 66.66 | 75.78 | 74.96 |
+| pm_gain_deg | pm_gain: at least 55 deg | 91.23 | 91.26 | 91.21 | 91.31 | 91.29 | 91.22 | 91.09 | 91.41 | 91.21 |
+| fu_gain_hz |  | 15904 | 12042 | 21252 | 16042 | 16764 | 15843 | 20159 | 12751 | 15236 |
+| pm_buffer_deg | pm_buffer: at least 55 deg | 83.28 | 84.92 | 80.97 | 82.68 | 82.56 | 83.79 | 81.88 | 84.16 | 83.74 |
+| fu_buffer_hz |  | 1008100 | 743660 | 1368100 | 1019500 | 1054900 | 999970 | 1246000 | 810320 | 971070 |
+| pm_ref_deg | pm_ref: at least 55 deg | 78.02 | 80.62 | 74.39 | 77 | 76.9 | 78.75 | 76.09 | 79.12 | 78.57 |
+| fu_ref_hz |  | 2681100 | 2015900 | 3631800 | 2689600 | 2783000 | 2718100 | 3369500 | 2139500 | 2615900 |
 
 ## Bench startup
 
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6035 | 0.5316 | 0.6787 | 0.6686 | 0.6634 | 0.5406 | 0.54 | 0.6636 | 0.5463 |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6031 | 0.5432 | 0.6787 | 0.6686 | 0.6634 | 0.5522 | 0.5518 | 0.6636 | 0.5901 |
 | ibias_final_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| t_start_us | startup: at most 50 us | 9.732 | 10.87 | 8.536 | 10.21 | 10.3 | 9.092 | 10.61 | 10.39 | 9.358 |
+| t_start_us | startup: at most 50 us | 9.733 | 10.87 | 8.538 | 10.21 | 10.31 | 9.105 | 10.61 | 10.39 | 9.365 |
 
 ## Bench ac
 
 | Figure | Rows | tt | slow_cold | fast_hot | ff_85c_1v6 | ss_85c_1v6 | ss_m20c_2v0 | ss_m20c_1v6_rc_low | ff_85c_1v6_rc_high | ff_m20c_2v0 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ibias_ua |  | 1 | 0.8527 | 1.189 | 1.177 | 1.185 | 0.8629 | 0.8663 | 1.17 | 0.8539 |
-| vcasn_v |  | 1.132 | 1.085 | 1.217 | 1.146 | 1.282 | 1.13 | 1.17 | 1.1 | 1.02 |
-| vcasp_v |  | 0.9775 | 0.6917 | 1.254 | 0.896 | 0.7415 | 1.066 | 0.6451 | 0.9239 | 1.223 |
-| lead_p_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
-| lead_n_v |  | 0.5044 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4632 |
+| vcasn_v |  | 0.9564 | 0.9472 | 0.9896 | 0.9418 | 1.052 | 0.9779 | 1.006 | 0.9098 | 0.8841 |
+| vcasp_v |  | 0.8869 | 0.6172 | 1.141 | 0.79 | 0.6348 | 0.9867 | 0.5623 | 0.8226 | 1.142 |
+| lead_p_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
+| lead_n_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4587 | 0.5482 | 0.4633 |
 | vcm05_v |  | 0.5042 | 0.4517 | 0.561 | 0.5526 | 0.5508 | 0.4594 | 0.4588 | 0.5482 | 0.4633 |
 | vref06_v |  | 0.6012 | 0.5328 | 0.6786 | 0.6685 | 0.6633 | 0.5419 | 0.541 | 0.6635 | 0.548 |
-| ina_out_v |  | 0.6017 | 0.5331 | 0.6794 | 0.6692 | 0.6636 | 0.5425 | 0.5413 | 0.6642 | 0.5487 |
-| out_dc_v |  | 0.6035 | 0.5316 | 0.6787 | 0.6686 | 0.6634 | 0.5406 | 0.54 | 0.6636 | 0.5463 |
-| gain_db | gain_typ: at least 59 and at most 61 dB at tt<br>gain_corners: at least 58 and at most 62 dB | 59.62 | 59.56 | 59.66 | 59.64 | 59.66 | 59.6 | 59.6 | 59.62 | 59.57 |
-| f_hp_hz | f_hp: at most 250 Hz | 0.006403 | 0.0003271 | 2.788 | 2.432 | 2.405 | 0.0003731 | 0.0004279 | 2.134 | 0.0003731 |
-| f_lp_hz | f_lp: at least 10000 Hz | 14900 | 11341 | 19906 | 15014 | 15698 | 14854 | 18888 | 11956 | 14306 |
-| vref06_to_out_db |  | -81.95 | -81.7 | -82.16 | -81.91 | -82.67 | -82.08 | -81.58 | -82 | -81.43 |
-| f_hp_low_gmin_hz |  | 0.006057 | **FAIL** (no value) | 2.786 | 2.431 | 2.403 | **FAIL** (no value) | **FAIL** (no value) | 2.133 | **FAIL** (no value) |
-| f_hp_gmin_shift_pct | f_hp_gmin: at most 2 % | **FAIL** 5.398 | **FAIL** (no value) | 0.06781 | 0.07305 | 0.08993 | **FAIL** (no value) | **FAIL** (no value) | 0.06655 | **FAIL** (no value) |
+| ina_out_v |  | 0.6013 | 0.5329 | 0.6788 | 0.6687 | 0.6633 | 0.5422 | 0.5411 | 0.6637 | 0.5483 |
+| out_dc_v |  | 0.6031 | 0.5432 | 0.6787 | 0.6686 | 0.6634 | 0.5522 | 0.5518 | 0.6636 | 0.5901 |
+| gain_db | gain_typ: at least 59 and at most 61 dB at tt<br>gain_corners: at least 58 and at most 62 dB | 60.07 | 60.02 | 60.11 | 60.1 | 60.13 | 60.06 | 60.07 | 60.08 | 60.01 |
+| f_hp_hz | f_hp: at most 250 Hz | 0.0064 | 0.000327 | 2.787 | 2.433 | 2.405 | 0.0003729 | 0.0004277 | 2.135 | 0.0003687 |
+| f_lp_hz | f_lp: at least 10000 Hz | 15651 | 11881 | 20873 | 15779 | 16451 | 15603 | 19873 | 12554 | 15003 |
+| vref06_to_out_db |  | -82.45 | -82.21 | -82.66 | -82.41 | -83.17 | -82.58 | -82.08 | -82.5 | -81.92 |
+| f_hp_low_gmin_hz |  | 0.006046 | **FAIL** (no value) | 2.785 | 2.431 | 2.403 | **FAIL** (no value) | **FAIL** (no value) | 2.134 | **FAIL** (no value) |
+| f_hp_gmin_shift_pct | f_hp_gmin: at most 2 % | **FAIL** 5.525 | **FAIL** (no value) | 0.06772 | 0.06997 | 0.07045 | **FAIL** (no value) | **FAIL** (no value) | 0.07432 | **FAIL** (no value) |
 
 ## Saturation margin
 
@@ -186,29 +186,29 @@ ina_out was moved as an INA offset would move it, by a DC current into ina_out t
 
 | Corner | bias | INA | gain stage | buffer | INA signal path |
 |---|---|---|---|---|---|
-| tt | 48.7 mV, xbias.xcore.xm2 | 98.3 mV, xina.xota_n.xmcc | 322.0 mV, xgain.xota.xminp | 374.5 mV, xbuf.xota.xminp | 98.3 mV, xina.xota_n.xmcc |
-| slow_cold | 42.3 mV, xbias.xcore.xm2 | 83.0 mV, xina.xota_p.xmt | 379.6 mV, xgain.xota.xmtail | 383.6 mV, xbuf.xota.xmtail | 83.0 mV, xina.xota_p.xmt |
-| fast_hot | 59.4 mV, xbias.xcore.xm2 | 40.6 mV, xina.xmir.xmm3 | 221.3 mV, xgain.xota.xminp | 236.2 mV, xbuf.xota.xmbias | 40.6 mV, xina.xmir.xmm3 |
-| ff_85c_1v6 | 49.0 mV, xbias.xcore.xm2 | 49.7 mV, xina.xmir.xmm3 | 220.1 mV, xgain.xota.xminp | 231.0 mV, xbuf.xota.xmbias | 49.7 mV, xina.xmir.xmm3 |
-| ss_85c_1v6 | 64.4 mV, xbias.xcore.xm2 | 9.4 mV, xina.xota_n.xmcc | 353.0 mV, xgain.xota.xminp | 388.7 mV, xbuf.xota.xmtail | 9.4 mV, xina.xota_n.xmcc |
-| ss_m20c_2v0 | 49.4 mV, xbias.xcore.xm2 | 89.1 mV, xina.xota_n.xmcc | 414.3 mV, xgain.xota.xminp | 451.4 mV, xbuf.xota.xminp | 89.1 mV, xina.xota_n.xmcc |
-| ss_m20c_1v6_rc_low | 53.5 mV, xbias.xcore.xm2 | 57.4 mV, xina.xota_n.xmcc | 346.0 mV, xgain.xota.xmtail | 349.7 mV, xbuf.xota.xmtail | 57.4 mV, xina.xota_n.xmcc |
-| ff_85c_1v6_rc_high | 43.1 mV, xbias.xcore.xm2 | 53.7 mV, xina.xmir.xmm3 | 220.8 mV, xgain.xota.xminp | 226.8 mV, xbuf.xota.xmbias | 53.7 mV, xina.xmir.xmm3 |
-| ff_m20c_2v0 | 37.6 mV, xbias.xcore.xm2 | 92.5 mV, xina.xmir.xmm1 | 282.6 mV, xgain.xota.xminp | 318.5 mV, xbuf.xota.xminp | 92.5 mV, xina.xmir.xmm1 |
+| tt | 48.7 mV, xbias.xcore.xm2 | 113.6 mV, xina.xmir.xmm1 | 322.0 mV, xgain.xota.xminp | 374.1 mV, xbuf.xota.xminp | 113.6 mV, xina.xmir.xmm1 |
+| slow_cold | 42.3 mV, xbias.xcore.xm2 | 99.8 mV, xina.xota_n.xmtc | 379.6 mV, xgain.xota.xmtail | 372.3 mV, xbuf.xota.xmtail | 99.8 mV, xina.xota_n.xmtc |
+| fast_hot | 59.4 mV, xbias.xcore.xm2 | 111.1 mV, xina.xmir.xmm1 | 221.3 mV, xgain.xota.xminp | 236.2 mV, xbuf.xota.xmbias | 111.1 mV, xina.xmir.xmm1 |
+| ff_85c_1v6 | 49.0 mV, xbias.xcore.xm2 | 106.5 mV, xina.xmir.xmm1 | 220.1 mV, xgain.xota.xminp | 231.0 mV, xbuf.xota.xmbias | 106.5 mV, xina.xmir.xmm1 |
+| ss_85c_1v6 | 64.4 mV, xbias.xcore.xm2 | 1.7 mV, xina.xota_n.xmtc | 353.0 mV, xgain.xota.xminp | 388.8 mV, xbuf.xota.xmtail | 1.7 mV, xina.xota_n.xmtc |
+| ss_m20c_2v0 | 49.4 mV, xbias.xcore.xm2 | 114.6 mV, xina.xmir.xmm1 | 414.4 mV, xgain.xota.xminp | 462.9 mV, xbuf.xota.xminp | 114.6 mV, xina.xmir.xmm1 |
+| ss_m20c_1v6_rc_low | 53.5 mV, xbias.xcore.xm2 | 41.5 mV, xina.xota_n.xmtc | 346.0 mV, xgain.xota.xmtail | 338.1 mV, xbuf.xota.xmtail | 41.5 mV, xina.xota_n.xmtc |
+| ff_85c_1v6_rc_high | 43.1 mV, xbias.xcore.xm2 | 105.8 mV, xina.xmir.xmm1 | 220.8 mV, xgain.xota.xminp | 226.8 mV, xbuf.xota.xmbias | 105.8 mV, xina.xmir.xmm1 |
+| ff_m20c_2v0 | 37.6 mV, xbias.xcore.xm2 | 104.2 mV, xina.xmir.xmm1 | 282.9 mV, xgain.xota.xminp | 362.2 mV, xbuf.xota.xminp | 104.2 mV, xina.xmir.xmm1 |
 
 ### Least margin of the INA signal path with ina_out moved
 
 | Corner | shift down (mV) | least margin | at its own level | shift up (mV) | least margin |
 |---|---|---|---|---|---|
-| tt | -50.1 | 48.7 mV, xina.xota_n.xmcc | 98.3 mV, xina.xota_n.xmcc | 49.9 | 103.7 mV, xina.xmir.xmm1 |
-| slow_cold | -50.0 | 64.2 mV, xina.xota_n.xmcc | 83.0 mV, xina.xota_p.xmt | 50.0 | 83.0 mV, xina.xota_p.xmt |
-| fast_hot | -50.0 | 6.2 mV, xina.xota_n.xmcc | 40.6 mV, xina.xmir.xmm3 | 50.0 | 40.6 mV, xina.xmir.xmm3 |
-| ff_85c_1v6 | -50.0 | 49.7 mV, xina.xmir.xmm3 | 49.7 mV, xina.xmir.xmm3 | 50.0 | 49.7 mV, xina.xmir.xmm3 |
-| ss_85c_1v6 | -50.0 | -36.4 mV, xina.xota_n.xmcc | 9.4 mV, xina.xota_n.xmcc | 50.0 | 58.2 mV, xina.xota_n.xmcc |
-| ss_m20c_2v0 | -50.0 | 39.7 mV, xina.xota_n.xmcc | 89.1 mV, xina.xota_n.xmcc | 50.0 | 94.7 mV, xina.xota_n.xmt |
-| ss_m20c_1v6_rc_low | -50.0 | 8.9 mV, xina.xota_n.xmcc | 57.4 mV, xina.xota_n.xmcc | 50.0 | 89.5 mV, xina.xota_n.xmt |
-| ff_85c_1v6_rc_high | -50.0 | 53.7 mV, xina.xmir.xmm3 | 53.7 mV, xina.xmir.xmm3 | 50.0 | 53.7 mV, xina.xmir.xmm3 |
-| ff_m20c_2v0 | -50.0 | 92.5 mV, xina.xmir.xmm1 | 92.5 mV, xina.xmir.xmm1 | 50.0 | 92.5 mV, xina.xmir.xmm1 |
+| tt | -50.0 | 113.5 mV, xina.xmir.xmm1 | 113.6 mV, xina.xmir.xmm1 | 50.1 | 113.5 mV, xina.xmir.xmm1 |
+| slow_cold | -50.0 | 99.8 mV, xina.xota_p.xmtc | 99.8 mV, xina.xota_n.xmtc | 50.0 | 99.8 mV, xina.xota_p.xmtc |
+| fast_hot | -50.0 | 111.1 mV, xina.xmir.xmm1 | 111.1 mV, xina.xmir.xmm1 | 50.0 | 111.1 mV, xina.xmir.xmm1 |
+| ff_85c_1v6 | -50.0 | 106.5 mV, xina.xmir.xmm1 | 106.5 mV, xina.xmir.xmm1 | 50.0 | 106.5 mV, xina.xmir.xmm1 |
+| ss_85c_1v6 | -50.0 | 1.7 mV, xina.xota_p.xmtc | 1.7 mV, xina.xota_n.xmtc | 50.0 | 1.7 mV, xina.xota_p.xmtc |
+| ss_m20c_2v0 | -50.0 | 114.6 mV, xina.xmir.xmm1 | 114.6 mV, xina.xmir.xmm1 | 50.0 | 114.6 mV, xina.xmir.xmm1 |
+| ss_m20c_1v6_rc_low | -50.0 | 41.5 mV, xina.xota_p.xmtc | 41.5 mV, xina.xota_n.xmtc | 50.0 | 41.5 mV, xina.xota_p.xmtc |
+| ff_85c_1v6_rc_high | -50.0 | 105.8 mV, xina.xmir.xmm1 | 105.8 mV, xina.xmir.xmm1 | 50.0 | 105.8 mV, xina.xmir.xmm1 |
+| ff_m20c_2v0 | -50.0 | 104.2 mV, xina.xmir.xmm1 | 104.2 mV, xina.xmir.xmm1 | 50.0 | 104.2 mV, xina.xmir.xmm1 |
 
 ### INA signal-path devices under 100 mV
 
@@ -216,37 +216,16 @@ Every INA signal-path device with less than 100 mV of margin at a corner, with i
 
 | Corner | Device | Group | moved down (mV) | own level (mV) | moved up (mV) |
 |---|---|---|---|---|---|
-| tt | xina.xota_n.xmcc | copy cascode | **under** 48.7 | **under** 98.3 | 147.9 |
-| slow_cold | xina.xota_n.xmcc | copy cascode, weak inversion | **under** 64.2 | 113.8 | 163.4 |
-| slow_cold | xina.xota_p.xmt | tail | **under** 83.0 | **under** 83.0 | **under** 83.0 |
-| slow_cold | xina.xota_n.xmt | tail | **under** 83.0 | **under** 83.0 | **under** 83.0 |
-| slow_cold | xina.xmir.xmm1 | subtraction mirror | **under** 89.0 | **under** 89.0 | **under** 89.0 |
-| slow_cold | xina.xmir.xmm2 | subtraction mirror | **under** 94.2 | **under** 93.5 | **under** 92.8 |
-| slow_cold | xina.xota_p.xmb | I_B source | **under** 94.3 | **under** 94.3 | **under** 94.3 |
-| slow_cold | xina.xota_n.xmb | I_B source | **under** 94.3 | **under** 94.3 | **under** 94.3 |
-| fast_hot | xina.xota_n.xmcc | copy cascode | **under** 6.2 | **under** 54.9 | 104.5 |
-| fast_hot | xina.xmir.xmm3 | subtraction mirror | **under** 40.6 | **under** 40.6 | **under** 40.6 |
-| ff_85c_1v6 | xina.xmir.xmm3 | subtraction mirror | **under** 49.7 | **under** 49.7 | **under** 49.7 |
-| ff_85c_1v6 | xina.xota_n.xmcc | copy cascode | **under** 51.0 | 100.5 | 150.2 |
-| ss_85c_1v6 | xina.xota_n.xmcc | copy cascode | **under** -36.4 | **under** 9.4 | **under** 58.2 |
-| ss_m20c_2v0 | xina.xota_n.xmcc | copy cascode, weak inversion | **under** 39.7 | **under** 89.1 | 138.7 |
-| ss_m20c_2v0 | xina.xota_p.xmt | tail | **under** 94.7 | **under** 94.7 | **under** 94.7 |
-| ss_m20c_2v0 | xina.xota_n.xmt | tail | **under** 94.7 | **under** 94.7 | **under** 94.7 |
-| ss_m20c_2v0 | xina.xmir.xmm1 | subtraction mirror | **under** 94.8 | **under** 94.8 | **under** 94.8 |
-| ss_m20c_1v6_rc_low | xina.xota_n.xmcc | copy cascode | **under** 8.9 | **under** 57.4 | 107.0 |
-| ss_m20c_1v6_rc_low | xina.xota_p.xmt | tail | **under** 89.5 | **under** 89.5 | **under** 89.5 |
-| ss_m20c_1v6_rc_low | xina.xota_n.xmt | tail | **under** 89.5 | **under** 89.5 | **under** 89.5 |
-| ss_m20c_1v6_rc_low | xina.xmir.xmm1 | subtraction mirror | **under** 96.4 | **under** 96.4 | **under** 96.4 |
-| ss_m20c_1v6_rc_low | xina.xmir.xmm2 | subtraction mirror | 101.0 | 100.3 | **under** 99.7 |
-| ff_85c_1v6_rc_high | xina.xmir.xmm3 | subtraction mirror | **under** 53.7 | **under** 53.7 | **under** 53.7 |
-| ff_85c_1v6_rc_high | xina.xota_n.xmcc | copy cascode | **under** 81.8 | 131.4 | 181.2 |
-| ff_m20c_2v0 | xina.xmir.xmm1 | subtraction mirror | **under** 92.5 | **under** 92.5 | **under** 92.5 |
-| ff_m20c_2v0 | xina.xota_p.xmt | tail | **under** 96.5 | **under** 96.5 | **under** 96.5 |
-| ff_m20c_2v0 | xina.xota_n.xmt | tail | **under** 96.5 | **under** 96.5 | **under** 96.5 |
+| slow_cold | xina.xota_p.xmtc | tail cascode | **under** 99.8 | **under** 99.8 | **under** 99.8 |
+| slow_cold | xina.xota_n.xmtc | tail cascode | **under** 99.8 | **under** 99.8 | **under** 99.8 |
+| ss_85c_1v6 | xina.xota_p.xmtc | tail cascode | **under** 1.7 | **under** 1.7 | **under** 1.7 |
+| ss_85c_1v6 | xina.xota_n.xmtc | tail cascode | **under** 1.7 | **under** 1.7 | **under** 1.7 |
+| ss_m20c_1v6_rc_low | xina.xota_p.xmtc | tail cascode | **under** 41.5 | **under** 41.5 | **under** 41.5 |
+| ss_m20c_1v6_rc_low | xina.xota_n.xmtc | tail cascode | **under** 41.5 | **under** 41.5 | **under** 41.5 |
 
 ## Not run
 
-The rows noise, noise_stretch, cmrr, cmrr_stretch, model_gain were not judged here, because their benches (cmrr, model, noise) are not among those run or need mismatch samples. The configuration has no bench model yet.
+The rows noise, noise_stretch, cmrr, cmrr_stretch, model_gain, noise_corners were not judged here, because their benches (cmrr, model, noise) are not among those run or need mismatch samples. The configuration has no bench model yet.
 
 No mismatch was applied, so every run is the nominal sample. Power-up from 0 V and recovery from an electrode step are not part of this record.
 
