@@ -32,9 +32,3 @@ C {lab_pin.sym} 320 -180 0 0 {name=l13 lab=a2}
 C {lab_pin.sym} 280 -150 0 0 {name=l14 lab=vcasp}
 C {lab_pin.sym} 320 -120 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 320 -150 0 0 {name=l16 lab=vdd}
-C {capa.sym} 0 50 0 0 {name=Cw_a1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 20 0 0 {name=l17 lab=a1}
-C {lab_pin.sym} 0 80 0 0 {name=l18 lab=vdd}
-C {capa.sym} 100 50 0 0 {name=Cw_a2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 20 0 0 {name=l19 lab=a2}
-C {lab_pin.sym} 100 80 0 0 {name=l20 lab=vdd}

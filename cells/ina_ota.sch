@@ -187,90 +187,3 @@ C {sky130_fd_pr/res_high_po.sym} 760 -100 0 0 {name=RZG W=1.41 L=20.5 model=res_
 C {lab_pin.sym} 760 -130 0 0 {name=l148 lab=zf}
 C {lab_pin.sym} 760 -70 0 0 {name=l149 lab=o1}
 C {lab_pin.sym} 740 -100 0 0 {name=l150 lab=vss}
-C {capa.sym} -400 300 0 0 {name=Cw_t1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 270 0 0 {name=l56 lab=t1}
-C {lab_pin.sym} -400 330 0 0 {name=l57 lab=vss}
-C {capa.sym} -300 300 0 0 {name=Cw_tail m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -300 270 0 0 {name=l58 lab=tail}
-C {lab_pin.sym} -300 330 0 0 {name=l59 lab=vss}
-C {capa.sym} -200 300 0 0 {name=Cw_o1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 270 0 0 {name=l60 lab=o1}
-C {lab_pin.sym} -200 330 0 0 {name=l61 lab=vss}
-C {capa.sym} -100 300 0 0 {name=Cw_d2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 270 0 0 {name=l62 lab=d2}
-C {lab_pin.sym} -100 330 0 0 {name=l63 lab=vss}
-C {capa.sym} 0 300 0 0 {name=Cw_s3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 270 0 0 {name=l64 lab=s3}
-C {lab_pin.sym} 0 330 0 0 {name=l65 lab=vss}
-C {capa.sym} 100 300 0 0 {name=Cw_s4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 270 0 0 {name=l66 lab=s4}
-C {lab_pin.sym} 100 330 0 0 {name=l67 lab=vss}
-C {capa.sym} 200 300 0 0 {name=Cw_b1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 270 0 0 {name=l68 lab=b1}
-C {lab_pin.sym} 200 330 0 0 {name=l69 lab=vss}
-C {capa.sym} 300 300 0 0 {name=Cw_c1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 270 0 0 {name=l70 lab=c1}
-C {lab_pin.sym} 300 330 0 0 {name=l71 lab=vss}
-C {capa.sym} 400 300 0 0 {name=Cw_z m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 270 0 0 {name=l72 lab=z}
-C {lab_pin.sym} 400 330 0 0 {name=l73 lab=vss}
-C {capa.sym} -400 450 0 0 {name=Cw_s3a m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 420 0 0 {name=l151 lab=s3a}
-C {lab_pin.sym} -400 480 0 0 {name=l152 lab=vss}
-C {capa.sym} -300 450 0 0 {name=Cw_s3b m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -300 420 0 0 {name=l153 lab=s3b}
-C {lab_pin.sym} -300 480 0 0 {name=l154 lab=vss}
-C {capa.sym} -200 450 0 0 {name=Cw_s3c m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 420 0 0 {name=l155 lab=s3c}
-C {lab_pin.sym} -200 480 0 0 {name=l156 lab=vss}
-C {capa.sym} -100 450 0 0 {name=Cw_s3d m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 420 0 0 {name=l157 lab=s3d}
-C {lab_pin.sym} -100 480 0 0 {name=l158 lab=vss}
-C {capa.sym} 0 450 0 0 {name=Cw_s3e m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 420 0 0 {name=l159 lab=s3e}
-C {lab_pin.sym} 0 480 0 0 {name=l160 lab=vss}
-C {capa.sym} 100 450 0 0 {name=Cw_s3f m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 420 0 0 {name=l161 lab=s3f}
-C {lab_pin.sym} 100 480 0 0 {name=l162 lab=vss}
-C {capa.sym} 200 450 0 0 {name=Cw_s3g m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 420 0 0 {name=l163 lab=s3g}
-C {lab_pin.sym} 200 480 0 0 {name=l164 lab=vss}
-C {capa.sym} 300 450 0 0 {name=Cw_s4a m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 420 0 0 {name=l165 lab=s4a}
-C {lab_pin.sym} 300 480 0 0 {name=l166 lab=vss}
-C {capa.sym} 400 450 0 0 {name=Cw_s4b m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 420 0 0 {name=l167 lab=s4b}
-C {lab_pin.sym} 400 480 0 0 {name=l168 lab=vss}
-C {capa.sym} 500 450 0 0 {name=Cw_s4c m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 420 0 0 {name=l169 lab=s4c}
-C {lab_pin.sym} 500 480 0 0 {name=l170 lab=vss}
-C {capa.sym} -400 600 0 0 {name=Cw_s4d m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 570 0 0 {name=l171 lab=s4d}
-C {lab_pin.sym} -400 630 0 0 {name=l172 lab=vss}
-C {capa.sym} -300 600 0 0 {name=Cw_s4e m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -300 570 0 0 {name=l173 lab=s4e}
-C {lab_pin.sym} -300 630 0 0 {name=l174 lab=vss}
-C {capa.sym} -200 600 0 0 {name=Cw_s4f m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 570 0 0 {name=l175 lab=s4f}
-C {lab_pin.sym} -200 630 0 0 {name=l176 lab=vss}
-C {capa.sym} -100 600 0 0 {name=Cw_s4g m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 570 0 0 {name=l177 lab=s4g}
-C {lab_pin.sym} -100 630 0 0 {name=l178 lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cw_za m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 570 0 0 {name=l179 lab=za}
-C {lab_pin.sym} 0 630 0 0 {name=l180 lab=vss}
-C {capa.sym} 100 600 0 0 {name=Cw_zb m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 570 0 0 {name=l181 lab=zb}
-C {lab_pin.sym} 100 630 0 0 {name=l182 lab=vss}
-C {capa.sym} 200 600 0 0 {name=Cw_zc m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 570 0 0 {name=l183 lab=zc}
-C {lab_pin.sym} 200 630 0 0 {name=l184 lab=vss}
-C {capa.sym} 300 600 0 0 {name=Cw_zd m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 570 0 0 {name=l185 lab=zd}
-C {lab_pin.sym} 300 630 0 0 {name=l186 lab=vss}
-C {capa.sym} 400 600 0 0 {name=Cw_ze m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 570 0 0 {name=l187 lab=ze}
-C {lab_pin.sym} 400 630 0 0 {name=l188 lab=vss}
-C {capa.sym} 500 600 0 0 {name=Cw_zf m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 570 0 0 {name=l189 lab=zf}
-C {lab_pin.sym} 500 630 0 0 {name=l190 lab=vss}

@@ -54,30 +54,3 @@ C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RF10 W=1.41 L=20.5 model=res_h
 C {lab_pin.sym} 1000 -30 0 0 {name=l31 lab=f9}
 C {lab_pin.sym} 1000 30 0 0 {name=l32 lab=ref}
 C {lab_pin.sym} 980 0 0 0 {name=l33 lab=ref}
-C {capa.sym} 100 200 0 0 {name=Cw_f1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 170 0 0 {name=l34 lab=f1}
-C {lab_pin.sym} 100 230 0 0 {name=l35 lab=ref}
-C {capa.sym} 200 200 0 0 {name=Cw_f2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 170 0 0 {name=l36 lab=f2}
-C {lab_pin.sym} 200 230 0 0 {name=l37 lab=ref}
-C {capa.sym} 300 200 0 0 {name=Cw_f3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 170 0 0 {name=l38 lab=f3}
-C {lab_pin.sym} 300 230 0 0 {name=l39 lab=ref}
-C {capa.sym} 400 200 0 0 {name=Cw_f4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 170 0 0 {name=l40 lab=f4}
-C {lab_pin.sym} 400 230 0 0 {name=l41 lab=ref}
-C {capa.sym} 500 200 0 0 {name=Cw_f5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 170 0 0 {name=l42 lab=f5}
-C {lab_pin.sym} 500 230 0 0 {name=l43 lab=ref}
-C {capa.sym} 600 200 0 0 {name=Cw_f6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 170 0 0 {name=l44 lab=f6}
-C {lab_pin.sym} 600 230 0 0 {name=l45 lab=ref}
-C {capa.sym} 700 200 0 0 {name=Cw_f7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 170 0 0 {name=l46 lab=f7}
-C {lab_pin.sym} 700 230 0 0 {name=l47 lab=ref}
-C {capa.sym} 800 200 0 0 {name=Cw_f8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 170 0 0 {name=l48 lab=f8}
-C {lab_pin.sym} 800 230 0 0 {name=l49 lab=ref}
-C {capa.sym} 900 200 0 0 {name=Cw_f9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 170 0 0 {name=l50 lab=f9}
-C {lab_pin.sym} 900 230 0 0 {name=l51 lab=ref}

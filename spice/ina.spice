@@ -5,17 +5,6 @@ xota_p lead_p fb_p x_p copy_p vdd vss ib vcasn vcasp ina_ota
 xota_n lead_n fb_n x_n ina_out vdd vss ib vcasn vcasp ina_ota
 xmir copy_p ina_out vdd vcasp ina_mirror
 xres x_p x_n ina_out vref06 ina_res
-
-* wire loads between blocks
-Cw_lead_p lead_p vss 30f
-Cw_lead_n lead_n vss 30f
-Cw_x_p x_p vss 30f
-Cw_x_n x_n vss 30f
-Cw_copy_p copy_p vss 30f
-Cw_ina_out ina_out vss 30f
-Cw_ib ib vss 30f
-Cw_vcasn vcasn vss 30f
-Cw_vcasp vcasp vss 30f
 .ends
 
 .subckt ina lead_p lead_n ina_out vref06 vcm05 vdd vss ib

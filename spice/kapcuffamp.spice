@@ -10,7 +10,10 @@ xina inp inn ina_out vref06 vcm05 vdd vss ib_ina x_p fb_p x_n fb_n ina_open
 xgain ina_out gain_out vref06 vdd vss ib_gain sum ota_inn gain_stage_open
 xbuf gain_out out vdd vss ib_buf buf_fb buffer_open
 
-* wiring between blocks; the leads and ina_out carry theirs inside ina_open
+* wiring between blocks
+cw_lead_p inp vss 30f
+cw_lead_n inn vss 30f
+cw_ina_out ina_out vss 30f
 cw_vcm05 vcm05 vss 30f
 cw_vref06 vref06 vss 30f
 cw_ib_ina ib_ina vss 30f
