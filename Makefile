@@ -6,7 +6,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists schematics typ blocks test pytest signoff clean
+.PHONY: netlists schematics typ blocks recovery mismatch test pytest signoff clean
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,40 @@ blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner tt || exit 1; \
 	done
+
+# power-up, electrode steps, input range and lead_bias sweeps, then doc/records/recovery.md;
+# a failed run is still written into the record, and make fails after it
+RECOVERY_CORNERS := tt,slow_cold,fast_hot
+RECOVERY_TRANSIENT := signoff sim benches/recovery/recovery.toml power steps --corner $(RECOVERY_CORNERS) -j 2 --out build/recovery/transient
+RECOVERY_DC := signoff sim benches/recovery/recovery.toml range pseudo --corner $(RECOVERY_CORNERS) -j 2 --out build/recovery/dc
+# the ac run's status also counts rows that the record does not use (f_hp_gmin is unmeasured
+# at slow_cold), so the record checks f_hp at every corner itself
+RECOVERY_AC := signoff sim signoff/kapcuffamp.toml ac --corner $(RECOVERY_CORNERS) -j 2 --out build/recovery/ac
+
+recovery: netlists
+	@status=0; \
+	$(RECOVERY_TRANSIENT) || status=1; \
+	$(RECOVERY_DC) || status=1; \
+	$(RECOVERY_AC) || true; \
+	python3 -m measure.records recovery doc/records/recovery.md \
+	    --transient build/recovery/transient --transient-corners $(RECOVERY_CORNERS) \
+	    --dc build/recovery/dc --ac build/recovery/ac \
+	    --command "$(RECOVERY_TRANSIENT)" --command "$(RECOVERY_DC)" --command "$(RECOVERY_AC)" || status=1; \
+	exit $$status
+
+# fixed-seed mismatch samples, then doc/records/mismatch.md
+MISMATCH_CONFIG := signoff/kapcuffamp.toml
+
+mismatch: netlists
+	@status=0; \
+	signoff sim $(MISMATCH_CONFIG) cmrr --corner tt --samples 300 -j 2 --out build/mismatch/cmrr || status=1; \
+	signoff sim $(MISMATCH_CONFIG) tran thd --corner slow_cold --samples 30 -j 2 --out build/mismatch/slow_cold || status=1; \
+	signoff sim $(MISMATCH_CONFIG) tran thd --corner fast_hot --samples 30 -j 2 --out build/mismatch/fast_hot || status=1; \
+	python3 -m measure.records mismatch doc/records/mismatch.md --config $(MISMATCH_CONFIG) \
+	    --run build/mismatch/cmrr cmrr tt 300 \
+	    --run build/mismatch/slow_cold tran,thd slow_cold 30 \
+	    --run build/mismatch/fast_hot tran,thd fast_hot 30 || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -1,0 +1,1 @@
+include = "tests/cases/mismatch/limits.toml"

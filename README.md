@@ -57,15 +57,17 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
 
 `make blocks` runs the block benches at tt. `make schematics` types out the INA, gain stage and buffer schematics again from tools/schematic/.
 
+`make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Neither is part of the sign-off.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
-| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, and block benches |
-| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH) |
+| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, and the recovery benches with their own configuration |
+| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH) and writes the records (measure/records.py) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/schematic/ | the scripts that type out the INA, gain stage and buffer schematics |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, and the records that make recovery and make mismatch write |
