@@ -57,15 +57,18 @@ The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/
 
 `make blocks` runs the block benches at tt. `make crossings` runs the channel benches and a saturation-margin bench at the three corners and at six crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. It fails when any figure misses its row or is missing.
 
+`make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Neither is part of the sign-off.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
-| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, and the crossings configuration with the saturation-margin bench (benches/corners/) |
-| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH) |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), and the recovery benches with their own configuration (benches/recovery/) |
+| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH) and writes the recovery and mismatch records (measure/records.py) |
+| signoff/ | sign-off configurations (the channel, and the drawn INA core alone), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| tools/corners.py | runs the benches at the corners and crossings and writes their record |
-| doc/ | design review table, design notes, and generated records (doc/records/) |
+| layout/ | the Magic Tcl script that draws the INA core, ina_open |
+| tools/ | tools/corners.py runs the benches at the corners and crossings and writes their record; tools/layout_png.py renders the layout image |
+| doc/ | design review table, design notes, generated records (doc/records/) and images |
