@@ -59,7 +59,7 @@ corners: crossings recovery
 # the channel benches and the saturation margin at the corners and crossings; the record is
 # rewritten even when a figure fails, and the target then fails
 crossings: core
-	python3 tools/corners.py
+	python3 tools/corners.py -j $(JOBS)
 
 # parallel ngspice runs of the record targets
 JOBS ?= 4

@@ -9,6 +9,10 @@ vsp sp 0 dc 0
 vsn sn 0 dc 0
 xdut inp inn out vdd 0 x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn kapcuffamp_open
 cload out 0 5p
+* a start for the gain stage, whose DC level is held only by the pseudo-resistor stack: without it the
+* operating point of the extracted channel failed at ff, 2.0 V, -20 C (doc/notes/channel.md); the
+* solution is released from it, and the five sign-off corners give the same margins with and without it
+.nodeset v(sum)=0.55 v(ota_inn)=0.55 v(out)=0.58
 
 * double injection at each break: the series source closes the loop at DC
 vinj_xp fb_p x_p dc 0 ac 0

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). A review of the whole channel on the schematic at the three corners, with runs (six crossings, 300 CMRR samples, the saturation margin of every device), added R3 to R9. Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Power-up and overload recovery run through teraohm pseudo-resistors, and the default gmin (1e-12 S across each junction) sets f_hp near 0.4 Hz and hides slow recovery.
      - serious
      - gmin is lowered to 1e-15 in the project's spice options. Power-up and electrode-step recovery belong to make corners.
-     - The ac bench repeats its sweep at gmin = 1e-16 and prints the shift of f_hp, held to 2 % by the project row f_hp_gmin. make recovery simulates power-up from 0 V and 5 mV and 50 mV electrode steps on transistors at the three corners for 200 s, sweeps lead_bias at three gmin values, and states the longer recoveries from that sweep and f_hp in the recovery record. No row judges them, and the model's tail belongs to make corners, which is not built yet.
+     - The ac bench repeats its sweep at gmin = 1e-16 and prints the shift of f_hp, held to 2 % by the project row f_hp_gmin. make corners runs make recovery, which simulates power-up from 0 V and 5 mV and 50 mV electrode steps on transistors at tt, slow_cold and fast_hot for 200 s, sweeps lead_bias at three gmin values, and states the longer recoveries from that sweep and f_hp in doc/records/recovery.md. No row judges them. The same tails through the behavioural model wait for the model, which is not built yet and stands in signoff/pending.
    * - 5
      - vref06 carries the whole INA output current. A reference of 300 kOhm source impedance costs 0.5 dB of gain, and the INA offset current moves vref06.
      - moderate
@@ -46,14 +46,49 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - The buffer's lvt pair cannot take the top of the swing at ss, -20 C, 1.6 V with a flat 0.6 V output level, so the tail collapses at the peak and THD fails.
      - moderate
      - vref06 rises about 1 mV/K. The buffer pair is sized for V_SG of 0.65 V or less at ss, -20 C.
-     - The thd bench at every corner prints the least V_SD of the buffer's tail over the output swing (buffer_tail_vsd_min_v). The ss, 85 C, 1.6 V crossing belongs to make corners, which is not built yet.
+     - The thd bench at every corner prints the least V_SD of the buffer's tail over the output swing (buffer_tail_vsd_min_v). ss, 85 C, 1.6 V is a sign-off corner (ss_85c_1v6), so the thd row and buffer_tail_vsd_min_v are run there in every signoff run, and make crossings runs five more crossings.
    * - R1
      - Once the INA is drawn, pm_ina would be judged on ina_open, which stays a schematic because the drawn ina ties x_p and x_n to the inverting inputs in metal. The extracted wiring on the first-stage outputs and on x_p and x_n would then be missing from the margin.
      - serious
      - Draw, check and extract ina_open itself with x_p, fb_p, x_n and fb_n as pins, keep ina as the wrapper that ties them, and run stab on the extracted ina_open.
-     - Nothing yet, because no block is drawn. The rule is written into the layout item of signoff/pending.
+     - layout/ina_open.tcl draws ina_open with the four loop nodes as pins. signoff/ina.toml runs the stab bench's INA loops (ina_stab) on the extracted ina_open at the five corners (row pm_ina_dm), and signoff/kapcuffamp.toml runs the channel's stab bench with the extracted ina_open in place of its children (rows pm_ina).
    * - R2
      - The vref06 buffer is a feedback amplifier whose loop was closed inside the bias leaf with no break, so its margin was never measured while it carries the whole INA output current.
      - moderate
      - The buffer is its own leaf (ref_ota). The bias level has a bias_open variant that brings out its inverting input (ref_inn), and bias is the wrapper that ties it to vref06. vcm05 is a passive level with no loop.
      - The stab bench measures it with its real load (R_F, the gain stage input and wiring) and the project row pm_ref holds it to 55 degrees at every corner.
+   * - R3
+     - Mismatch moves the INA output by about +/-50 mV (0.551 to 0.645 V over 300 samples at tt), while the n copy's cascode on ina_out kept 98 mV of V_DS - V_DSAT at tt and 55 mV at fast_hot, and the output side of the subtraction mirror 40 mV at fast_hot. An unlucky sample puts a signal-path device out of saturation.
+     - serious
+     - Mirror devices 12/8 in strong inversion, mirror cascodes 72/1, vcasp's diode 1.2/6, tail cascode 30/1 and vcasn's diode 0.42/7, which lowers the copy drain to about 0.3 V (doc/notes/ina.md).
+     - make crossings runs the saturation-margin bench (benches/corners/headroom.sp) on the schematic at the three corners and six crossings with ina_out moved by +/-50 mV, and doc/records/corners.md prints the least margin of each block with its device and names every device under 100 mV.
+   * - R4
+     - The midband gain was 59.62 dB at tt, 0.62 dB from the lower limit and 1.38 dB from the upper one.
+     - moderate
+     - C_in of 53 units instead of 50 centres the gain near 60.0 dB at tt.
+     - The rows gain_typ and main_typ at tt and gain_corners and main_corners at every corner, in every signoff run.
+   * - R5
+     - gmin still set f_hp at tt (5.4 % shift for ten times lower gmin), and no run showed how long power-up or an electrode step takes to recover through the pseudo-resistors.
+     - serious
+     - A lower gmin and five more conductive fb_pseudo stacks were run (doc/notes/gmin.md); none meets the row at slow_cold and keeps f_hp under 200 Hz at fast_hot. The recovery benches measure what the present stack costs.
+     - The project row f_hp_gmin in every signoff run (unmet, in signoff/pending), and make recovery (row 4).
+   * - R6
+     - Input-referred noise was 4.11 uVrms at tt against the stretch row's 4, with 70 of 180 uA spent and 3.13 uVrms from the INA input pairs.
+     - minor
+     - INA tails from 6 to 10 uA a side and the load degeneration rebuilt from R_G units (doc/notes/ina.md).
+     - The rows noise and noise_stretch at tt and the project row noise_corners at every corner, from the noise bench, which also prints the share of each device group.
+   * - R7
+     - .ci/run stopped where python3 is the distribution's own: pip refused to install with externally-managed-environment (PEP 668).
+     - moderate
+     - .ci/run installs python3-venv from apt and installs requirements.txt into a virtual environment under build/.
+     - .ci/run itself, run on a clean clone with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an empty HOME. No test in CI runs it under a second python3.
+   * - R8
+     - The INA, gain stage and buffer schematics were typed out by a general schematic writer, although they are not regular arrays, so the schematics were not the sources.
+     - moderate
+     - The writer is removed, and the leaf .sch files are the sources, edited as schematics. The planted fault weak_ina_miller patches cells/ina_ota.sch.
+     - make netlists runs xschem on the committed schematics in every CI run, and the planted fault weak_ina_miller is built from the patched schematic.
+   * - R9
+     - Row 2 named a planted fault weak_gain_miller that must fail pm_gain; the planted fault is weak_ina_miller, and it fails pm_ina.
+     - minor
+     - Row 2 corrected.
+     - The fault run of signoff/kapcuffamp.toml.

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from tools.corners import (RecordError, Row, limit_margin, load_config, netlist_kinds, parse_figures,
+from tools.corners import (Record, RecordError, Row, limit_margin, load_config, netlist_kinds, parse_figures,
                            parse_sim_output, read_margins, thin_margins, worst_corner)
 
 CASES = "tests/cases/corners"
@@ -75,6 +75,19 @@ def test_config_follows_includes(request):
     assert rows["gain_typ"].corners == ["tt"]
     assert (rows["gain_typ"].minimum, rows["gain_typ"].maximum) == (59, 61)
     assert config.library["cells"] == ["ina_ota"]
+
+
+def test_saturation_bench_reads_the_drawn_cells_schematic_too(request):
+    config = load_config(f"{CASES}/crossings.toml", request.config.rootpath)
+    netlists = Record(config).cell_netlists()
+    assert [path.name for path in netlists] == ["ina_ota.spice", "ina_open.spice"]
+
+
+def test_drawn_cell_without_schematic_fails(request):
+    config = load_config(f"{CASES}/crossings.toml", request.config.rootpath)
+    config.cells = [{"name": "ina_open", "layout": "build/layout/ina_open.gds"}]
+    with pytest.raises(RecordError, match="without its schematic"):
+        Record(config).cell_netlists()
 
 
 def test_config_missing_include_fails(tmp_path):

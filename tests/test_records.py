@@ -137,3 +137,30 @@ def test_spice_options_through_includes(tmp_path, monkeypatch):
     assert spice_options("bare.toml", failures) is None
     assert spice_options("absent.toml", failures) is None
     assert len(failures) == 2
+
+
+def test_record_names_a_schematic_source(run_copy, tmp_path):
+    out = tmp_path / "mismatch.md"
+    assert write_mismatch(out, CONFIG, [MismatchRun(run_copy, ["cmrr"], "tt", 3)]) == []
+    assert "Every figure comes from the schematic with wire loads." in out.read_text()
+
+
+def test_drawn_cell_missing_from_the_runs_fails(run_copy, tmp_path):
+    failures = write_mismatch(tmp_path / "mismatch.md", "tests/cases/mismatch/drawn.toml",
+                              [MismatchRun(run_copy, ["cmrr"], "tt", 3)])
+    assert any("extraction of ina_open" in failure for failure in failures)
+
+
+def test_drawn_cell_in_every_run_is_named(run_copy, tmp_path):
+    for deck in run_copy.glob("**/cells.spice"):
+        deck.write_text("* ina_open, extracted\n" + deck.read_text())
+    out = tmp_path / "mismatch.md"
+    assert write_mismatch(out, "tests/cases/mismatch/drawn.toml", [MismatchRun(run_copy, ["cmrr"], "tt", 3)]) == []
+    assert "extracted layout of ina_open" in out.read_text()
+
+
+def test_runs_without_cell_netlists_fail(run_copy, tmp_path):
+    for deck in run_copy.glob("**/cells.spice"):
+        deck.unlink()
+    failures = write_mismatch(tmp_path / "mismatch.md", CONFIG, [MismatchRun(run_copy, ["cmrr"], "tt", 3)])
+    assert any("no cells.spice" in failure for failure in failures)

@@ -85,6 +85,7 @@ class Config:
     rows: list = field(default_factory=list)
     benches: list = field(default_factory=list)
     library: dict = field(default_factory=dict)
+    cells: list = field(default_factory=list)        # [[cell]] entries: drawn cells with their schematics
 
 
 def load_config(path, root=ROOT):
@@ -126,6 +127,7 @@ def _load(path, root, config, seen, top):
             raise RecordError(f"{path} has a row without {missing}") from None
     config.benches.extend(bench["name"] for bench in data.get("bench", []))
     config.library.update(data.get("library", {}))
+    config.cells.extend(data.get("cell", []))
 
 
 # signoff's printed output
@@ -303,8 +305,9 @@ def cell(text, failed):
 
 
 class Record:
-    def __init__(self, config):
+    def __init__(self, config, jobs=2):
         self.config = config
+        self.jobs = str(jobs)
         self.corners = [corner["name"] for corner in config.corners]
         self.failures = []
         self.commands = []
@@ -321,7 +324,7 @@ class Record:
     def run_benches(self):
         for corner in self.corners:
             out = f"{OUT}/channel/{corner}"
-            command, code, text = simulate(BENCHES + ["--corner", corner, "-j", "2", "--out", out],
+            command, code, text = simulate(BENCHES + ["--corner", corner, "-j", self.jobs, "--out", out],
                                            f"{OUT}/logs/{corner}.log")
             self.commands.append(command)
             try:
@@ -357,7 +360,7 @@ class Record:
             return
         out = f"{OUT}/headroom"
         command, code, text = simulate([HEADROOM, "--schematic", "--corner", ",".join(self.corners),
-                                        "-j", "2", "--out", out], f"{OUT}/logs/headroom.log")
+                                        "-j", self.jobs, "--out", out], f"{OUT}/logs/headroom.log")
         self.commands.append(command)
         output = parse_sim_output(text, [HEADROOM], self.corners)
         for line in output.unparsed:
@@ -377,11 +380,33 @@ class Record:
         for corner, reason in self.margin_errors.items():
             self.fail(f"saturation margin at {corner}: {reason}")
 
+    def drawn_cells_sentence(self):
+        """Which cells the channel benches ran from their layout, as the configuration lists them."""
+        drawn = [entry["name"] for entry in self.config.cells if "layout" in entry]
+        if not drawn:
+            return ""
+        decks = sorted((ROOT / OUT / "channel").glob("*/spec/*/*/cells.spice"))
+        extracted = [name for name in drawn
+                     if decks and all(f"* {name}, extracted" in deck.read_text() for deck in decks)]
+        if extracted != drawn:
+            missing = [name for name in drawn if name not in extracted]
+            self.fail(f"the channel runs do not all carry the extraction of {', '.join(missing)}")
+            return (f"The configuration lists {' and '.join(drawn)} with a layout, but the cell netlists of the "
+                    f"channel runs do not all carry the extraction of {', '.join(missing)}. ")
+        return (f"That label covers the whole netlist: the cell netlist of each channel run ({len(decks)} runs) "
+                f"carries the extraction of the drawn {' and '.join(drawn)}, and the other cells ran from "
+                f"their schematics. ")
+
     def cell_netlists(self):
         library = self.config.library
         if "cells" not in library or "schematic" not in library:
             raise RecordError(f"{CONFIG} names no cells with their schematic netlists")
-        return [ROOT / library["schematic"].format(cell=name) for name in library["cells"]]
+        netlists = [ROOT / library["schematic"].format(cell=name) for name in library["cells"]]
+        for entry in self.config.cells:
+            if "schematic" not in entry:
+                raise RecordError(f"{CONFIG} names the cell {entry.get('name', '?')} without its schematic netlist")
+            netlists.append(ROOT / entry["schematic"])
+        return netlists
 
     # values
 
@@ -434,9 +459,10 @@ class Record:
         add(f"The channel benches {', '.join(BENCHES[:-1])} and {BENCHES[-1]} were run on the whole channel at the project's "
             f"{len(self.config.project_corners)} corners and at {crossings} crossings of process, supply, "
             f"temperature and passives. "
-            f"signoff reports the netlist behind the figures as: {source}. Schematic figures include junction "
-            f"areas and the estimated wire loads. The saturation-margin bench took the operating point of the "
-            f"channel at every corner with the schematic's device names (`--schematic`).")
+            f"signoff reports the netlist behind the figures as: {source}. {self.drawn_cells_sentence()}"
+            f"Schematic figures include junction areas and the estimated wire loads. The saturation-margin bench "
+            f"took the operating point of the channel at every corner on the schematic, with its device names "
+            f"(`--schematic`).")
         add("")
         add(f"Command: `{COMMAND}`, which ran:")
         add("")
@@ -661,13 +687,14 @@ class Record:
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", default=RECORD)
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="parallel ngspice runs of each signoff sim")
     options = parser.parse_args(arguments)
     try:
         config = load_config(CONFIG)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    record = Record(config)
+    record = Record(config, options.jobs)
     record.run_benches()
     record.run_headroom()
     record.write(ROOT / options.record)

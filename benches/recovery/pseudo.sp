@@ -1,4 +1,6 @@
 kapcuffamp lead_bias element against voltage
+* lead_bias is a leaf of the drawn ina_open and no cell of the sign-off, so its schematic netlist is included
+.include build/netlist/lead_bias.spice
 vcm vcm05 0 0
 
 * signoff sets {vdd} for every deck; the element has no supply, so this source drives nothing

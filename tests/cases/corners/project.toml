@@ -4,6 +4,11 @@ include = "tests/cases/corners/channel.limits.toml"
 cells = ["ina_ota"]
 schematic = "build/netlist/{cell}.spice"
 
+[[cell]]
+name = "ina_open"
+layout = "build/layout/ina_open.gds"
+schematic = "build/netlist/ina_open.spice"
+
 [[bench]]
 name = "ac"
 deck = "benches/ac.sp"

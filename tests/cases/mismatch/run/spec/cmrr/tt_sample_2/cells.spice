@@ -1,0 +1,3 @@
+* cell netlist of a test run: schematic cells only
+.subckt ina a b
+.ends

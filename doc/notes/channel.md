@@ -13,7 +13,7 @@ kapcuffamp_open (spice/kapcuffamp.spice) joins the four blocks and brings every 
 
 The plan's bias leaf holds the vref06 buffer, whose loop then has no break. The buffer is a leaf of its own (ref_ota), and the bias level above bias_core and ref_ota has a bias_open variant, so the stability bench measures that loop with its real load. The project row pm_ref holds it to 55 degrees at every corner. vcm05 is a tap of a resistor ladder with no loop.
 
-Each level puts its 30 fF wire loads on the nets between its own children, and a net that a child level already loads gets none from the level above. The leads and ina_out carry theirs inside ina_open, and the top adds them on vcm05, vref06, the three bias lines, gain_out and out.
+Each schematic level puts its 30 fF wire loads on the nets between its own children, and a net that a child level already loads gets none from the level above. ina_open is drawn, and the channel simulates its extracted netlist, so it carries no estimates of its own (doc/notes/layout.md). The top adds the estimates for the wiring between blocks, which is not drawn: the leads, ina_out, vcm05, vref06, the three bias lines, gain_out and out.
 
 The gain stage draws 7.2 uA against a budget of 15 uA, since a 4 uA output stage already carries a 15 kHz loop.
 
@@ -27,3 +27,5 @@ The gain stage draws 7.2 uA against a budget of 15 uA, since a 4 uA output stage
 - xschem exited with status 10, and make stopped, when a schematic port's direction disagreed with its symbol (vcm05 of lead_bias was an iopin in the schematic and an input in the symbol). The schematic now makes it an ipin.
 - The channel's CMRR was first 59.9 dB, worst of 30 samples at tt, against 58. Each INA follower had a common-mode gain of 1.0076, because its input pair ran with 0.50 V and 0.21 V of V_SD on its two sides and so with unequal output conductance. The spread of that gain between the two OTAs converted common mode into signal. Lvt first-stage loads brought both sides near 0.4 V, the follower gain to 1.0007 and the worst CMRR to 81.0 dB (doc/notes/ina.md).
 - The start-up bench first failed its post when the bias never started. signoff counts a failed post as a crash rather than a missed row, so the planted start-up fault was not caught. The post now leaves t_start_us out in that case, and the row fails for want of a figure.
+- With the extracted INA core in the channel, the stab bench's operating point failed at the crossing ff, 2.0 V, -20 C (gmin stepping and source stepping failed, and the transient fallback was refused by the post), while the schematic channel converged there. The gain stage's DC level is held only by the fb_pseudo stack, whose conductance at -20 C is near gmin. The bench now starts the solver with a nodeset of 0.55 V on the summing node and 0.58 V on the output; the margins at the five sign-off corners are the same with and without it (`signoff sim signoff/kapcuffamp.toml stab`, extracted core).
+- Once ina_open replaced its children in the sign-off's cell list, the lead_bias sweep of make recovery found no subcircuit lead_bias, and the saturation-margin bench of make crossings could not write its save list. The sweep includes the leaf's schematic netlist itself, and tools/corners.py reads the schematic netlist of each drawn cell as well.

@@ -4,15 +4,19 @@ The high-pass corner is set by C_f (100 fF) and the four-element fb_pseudo stack
 
 ## Results
 
-From the ac bench in the last signoff run (make test), schematic with wire loads.
+From the ac bench in `make crossings` (doc/records/corners.md), with the extracted INA core and the other blocks on the schematic.
 
 | Corner | f_hp at 1e-15 | f_hp at 1e-16 | Shift |
 |---|---|---|---|
-| tt | 6.40 mHz | 6.06 mHz | 5.4 % |
+| tt | 6.43 mHz | 6.09 mHz | 5.3 % |
 | slow_cold | 0.33 mHz | not measured | not measured |
-| fast_hot | 2.788 Hz | 2.786 Hz | 0.07 % |
+| fast_hot | 2.788 Hz | 2.785 Hz | 0.07 % |
+| ss_85c_1v6 | 2.405 Hz | 2.404 Hz | 0.07 % |
+| ff_85c_1v6_rc_high | 2.135 Hz | 2.134 Hz | 0.07 % |
 
-Added gmin conductance raises f_hp, so the f_hp row reads slightly high and is judged conservatively. The recovery through the stack is not judged by any row, and gmin makes it look faster than it is. That is the case for make corners, which is not built yet.
+The three crossings at -20 C (ss at 2.0 V, ss at 1.6 V with low passives, ff at 2.0 V) are not measured at 1e-16 either: their operating point fails there as at slow_cold.
+
+Added gmin conductance raises f_hp, so the f_hp row reads slightly high and is judged conservatively. The recovery through the stack is not judged by any row, and gmin makes it look faster than it is. make recovery (doc/records/recovery.md) states the recovery at tt, slow_cold and fast_hot from transient runs and, where they are too long to simulate, from f_hp and the lead_bias sweeps at three values of gmin.
 
 ## Attempts at a lower gmin
 
