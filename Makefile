@@ -92,7 +92,7 @@ mismatch: core
 	signoff sim $(MISMATCH_CONFIG) cmrr --corner tt --samples 300 -j $(JOBS) --out build/mismatch/cmrr || status=1; \
 	signoff sim $(MISMATCH_CONFIG) tran thd --corner slow_cold --samples 30 -j $(JOBS) --out build/mismatch/slow_cold || status=1; \
 	signoff sim $(MISMATCH_CONFIG) tran thd --corner fast_hot --samples 30 -j $(JOBS) --out build/mismatch/fast_hot || status=1; \
-	python3 -m measure.records mismatch doc/records/mismatch.md --config $(MISMATCH_CONFIG) \
+	python3 -m measure.records mismatch doc/records/mismatch.md --config $(MISMATCH_CONFIG) --jobs $(JOBS) \
 	    --run build/mismatch/cmrr cmrr tt 300 \
 	    --run build/mismatch/slow_cold tran,thd slow_cold 30 \
 	    --run build/mismatch/fast_hot tran,thd fast_hot 30 || status=1; \

@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Mismatch moves the INA output by about +/-50 mV (0.551 to 0.645 V over 300 samples at tt), while the n copy's cascode on ina_out kept 98 mV of V_DS - V_DSAT at tt and 55 mV at fast_hot, and the output side of the subtraction mirror 40 mV at fast_hot. An unlucky sample puts a signal-path device out of saturation.
      - serious
      - Mirror devices 12/8 in strong inversion, mirror cascodes 72/1, vcasp's diode 1.2/6, tail cascode 30/1 and vcasn's diode 0.42/7, which lowers the copy drain to about 0.3 V (doc/notes/ina.md).
-     - make crossings runs the saturation-margin bench (benches/corners/headroom.sp) on the schematic at the three corners and six crossings with ina_out moved by +/-50 mV, and doc/records/corners.md prints the least margin of each block with its device and names every device under 100 mV.
+     - make crossings runs the saturation-margin bench (benches/corners/headroom.sp) on the schematic at the three corners and six crossings with ina_out moved by +/-50 mV, and doc/records/corners.md prints the least margin of each block with its device and names every device under 100 mV. The record names the tail cascodes MTC under 100 mV at slow_cold (99.8 mV), ss_m20c_1v6_rc_low (41.5 mV) and ss_85c_1v6 (1.7 mV), which the fix does not reach: the surplus over the saturation voltages of the tail and its cascode is under 0.2 V there, and the reason and the cost of a fix are in doc/notes/ina.md (Headroom at the crossings). That item is open.
    * - R4
      - The midband gain was 59.62 dB at tt, 0.62 dB from the lower limit and 1.38 dB from the upper one.
      - moderate

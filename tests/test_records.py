@@ -164,3 +164,9 @@ def test_runs_without_cell_netlists_fail(run_copy, tmp_path):
         deck.unlink()
     failures = write_mismatch(tmp_path / "mismatch.md", CONFIG, [MismatchRun(run_copy, ["cmrr"], "tt", 3)])
     assert any("no cells.spice" in failure for failure in failures)
+
+
+def test_record_names_the_parallel_runs(run_copy, tmp_path):
+    out = tmp_path / "mismatch.md"
+    assert main(["mismatch", str(out), "--config", CONFIG, "--jobs", "4", "--run", str(run_copy), "cmrr", "tt", "3"]) == 0
+    assert "--samples 3 -j 4 --out" in out.read_text()

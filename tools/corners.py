@@ -393,7 +393,7 @@ class Record:
             self.fail(f"the channel runs do not all carry the extraction of {', '.join(missing)}")
             return (f"The configuration lists {' and '.join(drawn)} with a layout, but the cell netlists of the "
                     f"channel runs do not all carry the extraction of {', '.join(missing)}. ")
-        return (f"That label covers the whole netlist: the cell netlist of each channel run ({len(decks)} runs) "
+        return (f"That label is signoff's for each run as a whole: the cell netlist of each channel run ({len(decks)} runs) "
                 f"carries the extraction of the drawn {' and '.join(drawn)}, and the other cells ran from "
                 f"their schematics. ")
 
@@ -643,6 +643,10 @@ class Record:
         if count == 0 and not self.margin_errors:
             add("| none | | | | | |")
         add("")
+        if count:
+            add("Why the devices listed stay under the floor, and what raising them would take, is written in "
+                "doc/notes/ina.md, section Headroom at the crossings.")
+            add("")
 
     def write_not_run(self, add):
         skipped = [row for row in self.config.rows if row not in self.judged_rows()]
@@ -655,7 +659,7 @@ class Record:
             + (f" The configuration has no bench {', '.join(absent)} yet." if absent else ""))
         add("")
         add("No mismatch was applied, so every run is the nominal sample. Power-up from 0 V and recovery from an "
-            "electrode step are not part of this record.")
+            "electrode step are not part of this record; `make recovery` runs them into doc/records/recovery.md.")
         add("")
 
     def write_summary(self, add):

@@ -25,39 +25,46 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 
 ## Results
 
-Last run: `make test` on this tree, which ran `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 46 s on 8 cores). Every figure comes from the schematic, with junction areas and estimated wire loads. No block is drawn yet. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
+Last run: `signoff run signoff/kapcuffamp.toml -j 8` on this tree (SIGNOFF OPEN, 2 min 5 s on 8 cores). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.62 | 59.56 | 59.66 |
-| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 59.62 | 59.56 | 59.66 |
-| High-pass corner (Hz) | at most 250 | 0.0064 | 0.00033 | 2.79 |
-| Low-pass corner (kHz) | at least 10 | 14.9 | 11.3 | 19.9 |
-| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 (stretch 4) | 4.11 | | |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 81.0 | | |
-| PSRR at 1 kHz (dB) | at least 50 | 91.3 | 88.8 | 93.2 |
-| THD at 0.5 Vpp out (%) | at most 1 | 0.012 | 0.013 | 0.034 |
-| Supply current at 1.8 V (uA) | at most 180 | 70.2 | | |
-| Phase margin, INA (deg) | at least 55 | 76.6 | 78.2 | 72.4 |
-| Phase margin, gain stage (deg) | at least 55 | 91.1 | 91.1 | 91.0 |
-| Phase margin, buffer with 5 pF (deg) | at least 55 | 83.3 | 84.9 | 81.0 |
-| Phase margin, vref06 follower (deg) | at least 55 | 78.1 | 80.7 | 74.4 |
-| Bias start from a 10 us ramp (us) | at most 50 | 9.7 | 10.9 | 8.5 |
-| f_hp shift at ten times lower gmin (%) | at most 2 | 5.4 | not measured | 0.07 |
-| Model gain against transistors (dB) | at most 0.5 | not built | | |
+| Row | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.12 | 60.13 | 60.08 |
+| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.11 | 60.13 | 60.08 |
+| High-pass corner (Hz) | at most 250 | 0.0064 | 0.00033 | 2.79 | 2.41 | 2.14 |
+| Low-pass corner (kHz) | at least 10 | 15.6 | 11.9 | 20.9 | 16.4 | 12.5 |
+| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 at tt (stretch 4); project row at every corner | 3.68 | 3.57 | 3.78 | 3.97 | 4.17 |
+| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 81.7 | | | | |
+| CMRR at 1 kHz, worst of 300 samples (dB), make mismatch | at least 58 (stretch 66) | 79.4 (median 91.2, sigma 8.0) | | | | |
+| PSRR at 1 kHz (dB) | at least 50 | 94.1 | 92.9 | 94.8 | 91.6 | 92.0 |
+| THD at 0.5 Vpp out (%) | at most 1 | 0.012 | 0.015 | 0.035 | 0.008 | 0.040 |
+| Supply current at 1.8 V (uA) | at most 180 | 78.2 | | | | |
+| Phase margin, INA (deg) | at least 55 | 70.2 | 75.4 | 62.8 | 66.5 | 72.9 |
+| Phase margin, gain stage (deg) | at least 55 | 91.2 | 91.3 | 91.2 | 91.3 | 91.4 |
+| Phase margin, buffer with 5 pF (deg) | at least 55 | 83.3 | 84.9 | 81.0 | 82.6 | 84.2 |
+| Phase margin, vref06 follower (deg) | at least 55 | 77.0 | 79.6 | 73.4 | 75.9 | 78.2 |
+| Bias start from a 10 us ramp (us) | at most 50 | 9.7 | 10.9 | 8.5 | 10.3 | 10.4 |
+| f_hp shift at ten times lower gmin (%) | at most 2 | 5.3 | not measured | 0.07 | 0.07 | 0.07 |
+| Model gain against transistors (dB) | at most 0.5 | not built | | | | |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C) and fast_hot (ff, 2.0 V, 85 C, low R and C). The CMRR stretch row is met and the noise stretch row is missed (4.11 against 4). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case, taken from doc/records/corners.md. Both stretch rows are met. f_hp_gmin is unmet at tt and not measured at slow_cold, where the operating point at gmin 1e-16 fails (doc/notes/gmin.md). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
+
+The drawn INA core (doc/notes/layout.md) passes DRC, LVS and extraction in `signoff run signoff/ina.toml` (SIGNOFF PASS): 59,971 um2, 404.1 um by 148.4 um, 4,673 fF of extracted wiring, and a differential follower-loop margin of 84.3 to 87.6 degrees at the five corners on the extracted netlist.
+
+Outside the sign-off: the channel's linear DC differential input range is -18.4 to +18.0 mV at tt, -15.8 to +15.3 mV at slow_cold and -21.5 to +20.2 mV at fast_hot (1 dB gain loss), and the lead_bias elements conduct only while a lead is above vcm05, so power-up and steps that move a lead down recover over days to years (doc/records/recovery.md, `make recovery`, extracted core). The INA's tail cascodes keep less than 100 mV of V_DS - V_DSAT at ss_85c_1v6 (1.7 mV), ss_m20c_1v6_rc_low (41.5 mV) and slow_cold (99.8 mV) (doc/records/corners.md, `make crossings`, schematic operating point; doc/notes/ina.md says why).
+
+![INA core layout](doc/images/ina_layout.png)
 
 ## Building and testing
 
-The project needs ngspice, xschem, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, xschem, Magic, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. KLayout's Python module renders the layout image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
 
-`make blocks` runs the block benches at tt. `make crossings` runs the channel benches and a saturation-margin bench at the three corners and at six crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. It fails when any figure misses its row or is missing.
+`make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
 
-`make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Neither is part of the sign-off.
+`make corners` runs `make crossings` and `make recovery`. `make crossings` runs the channel benches and a saturation-margin bench at the five sign-off corners and at four more crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. `make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Each keeps its failures in its record and then fails. None of them is part of the sign-off. `JOBS=N` sets their parallel ngspice runs (4 by default).
 
 ## Layout of the tree
 

@@ -29,3 +29,4 @@ The gain stage draws 7.2 uA against a budget of 15 uA, since a 4 uA output stage
 - The start-up bench first failed its post when the bias never started. signoff counts a failed post as a crash rather than a missed row, so the planted start-up fault was not caught. The post now leaves t_start_us out in that case, and the row fails for want of a figure.
 - With the extracted INA core in the channel, the stab bench's operating point failed at the crossing ff, 2.0 V, -20 C (gmin stepping and source stepping failed, and the transient fallback was refused by the post), while the schematic channel converged there. The gain stage's DC level is held only by the fb_pseudo stack, whose conductance at -20 C is near gmin. The bench now starts the solver with a nodeset of 0.55 V on the summing node and 0.58 V on the output; the margins at the five sign-off corners are the same with and without it (`signoff sim signoff/kapcuffamp.toml stab`, extracted core).
 - Once ina_open replaced its children in the sign-off's cell list, the lead_bias sweep of make recovery found no subcircuit lead_bias, and the saturation-margin bench of make crossings could not write its save list. The sweep includes the leaf's schematic netlist itself, and tools/corners.py reads the schematic netlist of each drawn cell as well.
+- In make mismatch, 2 of the 30 samples at slow_cold (seeds 11 and 28) found no operating point for tran and thd at the project's gmin of 1e-15 S: gmin stepping and source stepping failed, and the transient fallback left the gain stage railed (gain_out at 10 mV, sum at 0.55 V), which the post refuses. The same deck of seed 11, run by hand with ngspice, converges at gmin 1e-14 and 1e-13 with sum at 0.526 V and gain_out at 0.527 V, a normal state, and fails again at 3e-15. A nodeset of every gain-stage node at those levels, more gmin steps (gminsteps 1000, itl1 2000), a gentler gmin factor and a tighter abstol did not help. The samples stay in doc/records/mismatch.md as failed runs; a gmin of 1e-14 for the in-band benches was not taken, because the project's gmin is set once for every bench.

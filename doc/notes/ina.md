@@ -83,6 +83,20 @@ Noise stood at 4.11 uVrms at tt against the stretch row's 4, with 3.13 of it fro
 
 The saturation margins (V_DS - V_DSAT, from the kit's model) of the first cut were 0.04 V at fast_hot on the mirror's input cascode MM3, 0.055 V on the n copy's cascode, and 0.08 to 0.09 V at slow_cold on the tail, I_B source and mirror devices under the cascodes. In a low-voltage cascode mirror the two devices of the input side share V_SG of the lower device, and a lvt device at ff and 85 C has too little of it when it runs in weak inversion. The mirror's lower devices were made 12/8 (the same area, in strong inversion, for a larger V_SG), its cascodes 72/1 (a smaller V_SG), vcasp's diode 1.2/6 instead of 1.2/4 (more margin under every cascode), the tail cascode 30/1 instead of 36/1, and vcasn's diode 0.42/7 instead of 0.42/14 (the copy drain from 0.43 V to about 0.3 V). With these sizes every signal-path device of the INA keeps at least 0.1 V at the three corners, the tail cascode at slow_cold with the least (0.0996 V).
 
+## Headroom at the crossings
+
+`make crossings` (doc/records/corners.md, saturation-margin bench on the operating point of the channel on the schematic, which keeps the device names) finds every INA signal-path device at 100 mV or more of V_DS - V_DSAT at tt, fast_hot, ff_85c_1v6_rc_high and the three crossings ff_85c_1v6, ss_m20c_2v0 and ff_m20c_2v0, with ina_out at its own level and moved by +/-50 mV. The tail cascodes MTC of both OTAs are the exception: 99.8 mV at slow_cold, 41.5 mV at ss_m20c_1v6_rc_low and 1.7 mV at ss_85c_1v6, the same with ina_out moved either way, because the tail does not see ina_out.
+
+The tail and its cascode share what is left above the common source. At ss_85c_1v6 (operating point of that run) vdd is 1.6 V, the leads and vcm05 sit at 0.551 V and the input devices need 0.576 V of V_SG, so the common source sits at 1.127 V and MT and MTC share 0.473 V. MT has 0.327 V of V_SD against a V_DSAT of 0.183 V, and MTC 0.146 V against 0.145 V. The surplus over both saturation voltages is 0.145 V, and 100 mV on each needs 0.2 V, so no choice of vcasp can give both devices 100 mV: vcasp only moves the 0.145 V between them. The same sum is 0.159 V at ss_m20c_1v6_rc_low and 0.208 V at slow_cold, where vcasp splits it 109 mV (MT) to 100 mV (MTC). At ss_85c_1v6 the split is 144 mV to 2 mV, so a vcasp about 70 mV higher there would leave each device near 72 mV; vcasp comes from a diode-connected pfet_01v8_lvt in ina_cascodes; a vcasp 70 mV higher at ss_85c_1v6 that keeps the split at slow_cold needs a different temperature behaviour of that diode, which was not tried.
+
+What would raise it, and why it was not done here:
+
+- A MT of twice the width lowers its V_DSAT by about 0.05 V in strong inversion, less as it nears weak inversion. MT is ten fingers of the 6/4 unit that the I_B sources MB and the bias copies in ina_cascodes also use, so their ratios come from one unit. A new unit changes the tail, the I_B sources and the reference diode together, and the common-centroid arrays of both OTAs and ina_cascodes in the drawn core with them.
+- A MTC of twice the width lowers its V_DSAT by about 0.03 V. With vcasp shared by the tail cascodes, the I_B cascodes and the subtraction mirror, the split between MT and MTC cannot be set for the tail alone.
+- vcm05 rises about 0.9 mV/K by design (doc/notes/bias.md), which lifts the leads by 0.05 V at 85 C. A flat vcm05 would give about 0.05 V back at ss_85c_1v6 but takes from the mirror at slow_cold, for which the input level was dropped to 0.5 V.
+
+Each of these is a size or bias change in the drawn core after drawing, with a full rerun of the corners, mismatch and recovery records, and none reaches 0.2 V on its own at ss_85c_1v6. The channel meets every row at ss_85c_1v6 and ss_m20c_1v6_rc_low with the cascode at the edge (doc/records/corners.md): PSRR there is the least of all corners and crossings (91.6 dB). The cost shows in the common-mode rejection: 30 fixed-seed samples of the cmrr bench at ss_85c_1v6 (`signoff sim signoff/kapcuffamp.toml cmrr --corner ss_85c_1v6 --samples 30 -j 3`, extracted core) give 72.2 dB at worst (sample 6) and 83.3 dB median, against 81.7 dB worst and 92.3 dB median for the same seeds at tt in the sign-off run (`signoff run signoff/kapcuffamp.toml -j 8`). The specification holds the CMRR at 27 C only, and 72.2 dB still meets both its limit (58 dB) and the stretch row (66 dB) there. The item stays open.
+
 ## Not run
 
-No transient, PSRR or THD run of the INA alone was made, and the gmin dependence of lead_bias was not checked on its own. The channel benches cover the INA inside the whole channel. Common-mode rejection was run with mismatch at tt only. The stability testbench was run at the three corners without mismatch, and the crossings (ss at 85 C and 1.6 V, passives against transistors) were not run.
+No transient, PSRR or THD run of the INA alone was made; the channel benches run the INA only inside the whole channel. make recovery sweeps one lead_bias element at three gmin values. Since the core was drawn, every channel row runs with the extracted ina_open, while the block benches of benches/blocks/ still run the INA's schematic. make crossings runs the channel benches at the five sign-off corners and four more crossings without mismatch. Mismatch was run on the channel in make mismatch (cmrr, 300 samples at tt; tran and thd, 30 samples at slow_cold and fast_hot) and on the cmrr bench at ss_85c_1v6 (30 samples); the stab bench was not run with mismatch.
