@@ -223,6 +223,7 @@ def mismatch_section(run, rows, config, jobs=2):
         run.failures.append(str(error))
         values = []
 
+    sample_lines = []
     figure_lines = ["| Bench | Figure | Limit | Samples | Min | Median | Sigma | Worst | Worst sample |",
                     "|---|---|---|---|---|---|---|---|---|"]
     level_lines = ["| Bench | Level | Samples | Min | Median | Sigma | Max |", "|---|---|---|---|---|---|---|"]
@@ -247,6 +248,7 @@ def mismatch_section(run, rows, config, jobs=2):
             if not collected:
                 figure_lines.append(f"| {bench} | {figure} | {limit} | 0 | failed | failed | failed | failed | |")
                 continue
+            sample_lines += sample_listing(bench, figure, collected)
             stats = statistics(collected)
             sample, value = worst_sample(collected, judging)
             figure_lines.append(f"| {bench} | {figure} | {limit} | {stats['count']} | {number(stats['min'])} | "
@@ -281,7 +283,35 @@ def mismatch_section(run, rows, config, jobs=2):
                       "|---|---|---|---|---|---|---|---|"] + verdicts + [""]
     if run.failures:
         lines += ["Failed:", ""] + [f"- {failure}" for failure in run.failures] + [""]
+    lines += sample_lines
     return lines
+
+
+def sample_listing(bench, figure, collected, per_line=10):
+    """Every sample's value, ten to a line, for plots made from the record."""
+    lines = [f"Samples of {bench}.{figure} (seed: value):", "", "```"]
+    ordered = sorted(collected.items())
+    for start in range(0, len(ordered), per_line):
+        lines.append("  ".join(f"{sample}: {value:.6g}" for sample, value in ordered[start:start + per_line]))
+    return lines + ["```", ""]
+
+
+def read_sample_listing(text, bench, figure):
+    """{seed: value} from the listing of BENCH.FIGURE in a mismatch record."""
+    match = re.search(rf"Samples of {re.escape(bench)}\.{re.escape(figure)} \(seed: value\):\n\n```\n(.*?)```",
+                      text, re.S)
+    if match is None:
+        raise MeasurementError(f"the record lists no samples of {bench}.{figure}")
+    found = {}
+    pairs = re.findall(r"(\d+): (\S+)", match.group(1))
+    if not pairs:
+        raise MeasurementError(f"the listing of {bench}.{figure} is empty")
+    for sample, value in pairs:
+        try:
+            found[int(sample)] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{bench}.{figure} sample {sample}: '{value}' is not a number") from None
+    return found
 
 
 def drawn_cells(config):

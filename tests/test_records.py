@@ -170,3 +170,20 @@ def test_record_names_the_parallel_runs(run_copy, tmp_path):
     out = tmp_path / "mismatch.md"
     assert main(["mismatch", str(out), "--config", CONFIG, "--jobs", "4", "--run", str(run_copy), "cmrr", "tt", "3"]) == 0
     assert "--samples 3 -j 4 --out" in out.read_text()
+
+
+def test_sample_listing_reads_back(run_copy, tmp_path):
+    from measure.records import read_sample_listing
+    out = tmp_path / "mismatch.md"
+    assert write_mismatch(out, CONFIG, [MismatchRun(run_copy, ["cmrr"], "tt", 3)]) == []
+    values = read_sample_listing(out.read_text(), "cmrr", "cmrr_db")
+    assert sorted(values) == [1, 2, 3]
+
+
+def test_missing_or_garbled_listing_fails():
+    from measure.records import read_sample_listing
+    with pytest.raises(MeasurementError):
+        read_sample_listing("# Mismatch samples\n", "cmrr", "cmrr_db")
+    garbled = "Samples of cmrr.cmrr_db (seed: value):\n\n```\n1: 81.5  2: abc\n```\n"
+    with pytest.raises(MeasurementError):
+        read_sample_listing(garbled, "cmrr", "cmrr_db")
