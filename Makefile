@@ -6,7 +6,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists core layout typ blocks corners crossings recovery mismatch test pytest signoff clean
+.PHONY: netlists core layout typ blocks corners crossings recovery mismatch model model-osdi test pytest signoff clean
 
 netlists: $(NETLISTS)
 
@@ -98,12 +98,24 @@ mismatch: core
 	    --run build/mismatch/fast_hot tran,thd fast_hot 30 || status=1; \
 	exit $$status
 
+# the Verilog-A model, compiled for ngspice's OSDI, and its bench at tt
+MODEL_OSDI := build/model/kapcuffamp.osdi
+
+model-osdi: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/kapcuffamp.va
+	@mkdir -p build/model
+	openvaf model/kapcuffamp.va -o $@
+
+model: core $(MODEL_OSDI)
+	signoff sim signoff/kapcuffamp.toml model --corner tt --out build/model/run
+
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: core
+signoff: core $(MODEL_OSDI)
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

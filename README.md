@@ -45,7 +45,8 @@ Last run: `signoff run signoff/kapcuffamp.toml -j 8` on this tree (SIGNOFF OPEN,
 | Phase margin, vref06 follower (deg) | at least 55 | 77.0 | 79.6 | 73.4 | 75.9 | 78.2 |
 | Bias start from a 10 us ramp (us) | at most 50 | 9.7 | 10.9 | 8.5 | 10.3 | 10.4 |
 | f_hp shift at ten times lower gmin (%) | at most 2 | 5.3 | not measured | 0.07 | 0.07 | 0.07 |
-| Model gain against transistors (dB) | at most 0.5 | not built | | | | |
+| Model gain against transistors (dB) | at most 0.5 | 0.017 | 0.005 | 0.026 | 0.016 | 0.009 |
+| Model midband gain (dB), project row | 58 to 62 | 60.09 | 60.02 | 60.14 | 60.14 | 60.09 |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case, taken from doc/records/corners.md. Both stretch rows are met. f_hp_gmin is unmet at tt and not measured at slow_cold, where the operating point at gmin 1e-16 fails (doc/notes/gmin.md). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
 
@@ -57,12 +58,12 @@ Outside the sign-off: the channel's linear DC differential input range is -18.4 
 
 ## Building and testing
 
-The project needs ngspice, xschem, Magic, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. KLayout's Python module renders the layout image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. KLayout's Python module renders the layout image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
 
-`make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
+`make model` compiles the Verilog-A model (model/kapcuffamp.va) with OpenVAF into build/model/ and runs its bench at tt (doc/notes/model.md). `make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
 
 `make corners` runs `make crossings` and `make recovery`. `make crossings` runs the channel benches and a saturation-margin bench at the five sign-off corners and at four more crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. `make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Each keeps its failures in its record and then fails. None of them is part of the sign-off. `JOBS=N` sets their parallel ngspice runs (4 by default).
 
@@ -72,8 +73,9 @@ The project needs ngspice, xschem, Magic, the sky130A kit under PDK_ROOT (defaul
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
-| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), and the recovery benches with their own configuration (benches/recovery/) |
-| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH) and writes the recovery and mismatch records (measure/records.py) |
+| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), the recovery benches with their own configuration (benches/recovery/), and the block and channel decks of the model bench (benches/model/) |
+| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH), the model bench (python3 -m measure.model), and the recovery and mismatch records (measure/records.py) |
+| model/ | the Verilog-A model of the channel |
 | signoff/ | sign-off configurations (the channel, and the drawn INA core alone), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | layout/ | the Magic Tcl script that draws the INA core, ina_open |

@@ -1,0 +1,57 @@
+# Behavioural model
+
+model/kapcuffamp.va is the channel as an integrator simulates it: a lead difference in, a band-passed and amplified output at the channel's output level, with the input-referred noise, the supply feedthrough and the output swing limit. OpenVAF compiles it for ngspice's OSDI (`make model-osdi`, build/model/kapcuffamp.osdi), and an instance name must start with n. OpenVAF is continuous-time only, so the model uses ddt and the noise functions and nothing event-driven.
+
+| Parameter | Meaning | Unit |
+|---|---|---|
+| gain | midband gain at 1 kHz | V/V |
+| f_hp, f_lp | band corners (-3 dB) | Hz |
+| lp_order | count of equal low-pass poles whose cascade falls 3 dB at f_lp | |
+| vn_white, f_corner | input-referred noise density vn_white^2 (1 + f_corner / f) | V/sqrt(Hz), Hz |
+| psrr_db | midband gain over the gain from vdd to out | dB |
+| vdd_nominal | supply at which out sits at vout | V |
+| vout | output level | V |
+| v_high, v_low | output limits | V |
+| v_lead | DC level of the leads | V |
+
+The high-pass is the input less its own first-order low-pass at f_hp. The output is gain times the band-passed difference, passed through a soft limit x / (1 + |x / room|^8)^(1/8), where room is v_high - vout above the level and vout - v_low below it, so that a 0.5 Vpp output is compressed by less than 0.1 %. Each input reaches v_lead through r_lead (1e13 Ohm), which only gives the inputs a DC level behind the electrode capacitors. The model has no lead_bias element: its leads do not show the one-way conduction of the pseudo-resistors, and a step or power-up settles with the linear time constants alone.
+
+## Model bench
+
+The model bench (bench model of signoff/kapcuffamp.toml, `python3 -m measure.model`) takes every parameter from block runs at the corner, with the cells that signoff gives (the extracted INA core and the other cells from their schematics), and then runs the model and the channel with the transient bench's stimulus (0.25 mV amplitude at 1 kHz, half on each lead through the electrode networks). gain_error_db is the absolute difference of the two transient gains, held to 0.5 dB by the row model_gain. The model's own gain_db is held to the gain limits of every corner by the project row model_gain_corners.
+
+| Block run (benches/model/) | Drive and load | Gives |
+|---|---|---|
+| ina.sp | the leads through the electrode networks, the bias block, the gain stage and buffer as load | lead difference and vdd to ina_out, every DC level and bias current |
+| ina_noise.sp | as ina.sp, with vref06 and vcm05 as ideal sources at their levels | INA output noise |
+| gain.sp | a source at the INA output level, the buffer as load, and a copy on an ideal vref06 for the noise | ina_out and vdd to gain_out, gain stage output noise |
+| buffer.sp | a source at the gain stage output level, 5 pF | gain_out and vdd to out, output noise, follower sweep for v_high and v_low |
+
+The channel response is the product of the three block responses, and the supply response is the sum of each block's own supply response carried through the blocks after it. Both are exact for a linear channel, because each block run holds its input still while vdd moves. Noise is different: the noise of vref06 reaches the output through R_F and the INA, and through the gain stage's non-inverting input, in opposite phase, and cancels in the channel. Block runs would count it twice as power, so the noise runs use ideal references, and the bias noise is left out of the model. The input-referred noise of the block runs agrees with the channel's noise bench within 0.1 % (3.684 uVrms against 3.683 at tt). vn_white and f_corner are a least-squares fit of the input-referred density from 100 Hz to 10 kHz, and lp_order is the pole count whose response two octaves above f_lp lies closest to the cascade.
+
+## Results
+
+`signoff sim signoff/kapcuffamp.toml model --corner tt,slow_cold,fast_hot,ss_85c_1v6,ff_85c_1v6_rc_high -j 5` (parameters from block runs with the extracted INA core; model figures from the model).
+
+| Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|
+| channel transient gain (dB), transistors | 60.073 | 60.018 | 60.112 | 60.127 | 60.078 |
+| model transient gain (dB) | 60.090 | 60.022 | 60.138 | 60.143 | 60.087 |
+| gain_error_db | 0.017 | 0.005 | 0.026 | 0.016 | 0.009 |
+| model gain_db (ac, 1 kHz) | 60.091 | 60.024 | 60.139 | 60.144 | 60.089 |
+| model f_hp (Hz) | 0.0064 | 0.00033 | 2.79 | 2.41 | 2.13 |
+| model f_lp (Hz) | 15662 | 11912 | 20830 | 16442 | 12599 |
+| model vn_in (uVrms, 100 Hz to 10 kHz) | 3.70 | 3.59 | 3.80 | 3.99 | 4.19 |
+| model psrr (dB) | 94.08 | 92.81 | 94.81 | 91.55 | 91.95 |
+| lp_order | 1 | 1 | 1 | 1 | 1 |
+| vn_white (nV/sqrt(Hz)), f_corner (Hz) | 31.3, 892 | 30.0, 951 | 32.4, 837 | 34.3, 791 | 36.7, 678 |
+
+The model's noise is 0.5 % above the block runs' own integral, because the white-plus-flicker fit does not follow the density exactly. The model's gain lies 0.01 to 0.03 dB above the channel's, because the cascade of block runs loads ina_out and gain_out slightly differently from the channel.
+
+## Planted fault
+
+tests/faults/wide_feedback_cap.patch is a deliberate test bug in cells/gain_caps.sch: the feedback capacitor C_f is typed as a 10 um by 10 um MIM unit instead of the array's 7 um unit, about twice the area. The gain stage then gives about 6 dB less, the block runs carry it into the model's gain parameter, and the row model_gain_corners, on the model's own gain_db, must fail. The transistor and model gains move together, so model_gain alone would not catch it.
+
+## Not run
+
+The model's noise and supply feedthrough are checked against the channel benches only through the table above; no row judges them. The model was not run with mismatch, and its power-up and step tails were not run, because without the lead_bias element they would only repeat the linear time constant 1 / (2 pi f_hp) that doc/records/recovery.md already uses.
