@@ -6,7 +6,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists core layout typ blocks corners crossings recovery mismatch model model-osdi test pytest signoff clean
+.PHONY: netlists core layout typ blocks corners crossings recovery mismatch model model-osdi record datasheet test pytest signoff clean
 
 netlists: $(NETLISTS)
 
@@ -109,6 +109,20 @@ $(MODEL_OSDI): model/kapcuffamp.va
 
 model: core $(MODEL_OSDI)
 	signoff sim signoff/kapcuffamp.toml model --corner tt --out build/model/run
+
+# the spike-train record on the behavioural model at tt; the record is written even when a class
+# of events is missed, and make then fails
+MODEL_PARAMETERS := build/model/run/spec/model/tt/parameters.json
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model
+
+record: $(MODEL_OSDI) $(MODEL_PARAMETERS)
+	python3 -m measure.record --parameters $(MODEL_PARAMETERS) --osdi $(MODEL_OSDI)
+
+# the datasheet and its plots, from the last signoff runs and the committed records; no simulation
+datasheet:
+	python3 tools/datasheet.py
 
 test: pytest signoff
 

@@ -86,6 +86,7 @@ class Config:
     benches: list = field(default_factory=list)
     library: dict = field(default_factory=dict)
     cells: list = field(default_factory=list)        # [[cell]] entries: drawn cells with their schematics
+    options: str = ""                                 # [spice] options, the last file that sets them
 
 
 def load_config(path, root=ROOT):
@@ -128,6 +129,7 @@ def _load(path, root, config, seen, top):
     config.benches.extend(bench["name"] for bench in data.get("bench", []))
     config.library.update(data.get("library", {}))
     config.cells.extend(data.get("cell", []))
+    config.options = data.get("spice", {}).get("options", config.options)
 
 
 # signoff's printed output

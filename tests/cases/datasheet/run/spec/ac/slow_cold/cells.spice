@@ -1,0 +1,2 @@
+* The cells of bench ac
+* ina_open, extracted by Magic

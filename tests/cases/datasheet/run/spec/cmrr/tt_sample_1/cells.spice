@@ -1,0 +1,2 @@
+* The cells of bench cmrr
+* ina_open, extracted by Magic

@@ -1,6 +1,6 @@
 # kapcuffamp
 
-kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the difference between the two leads across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-50 V/V) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference.
+kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the difference between the two leads across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-53 V/V, 53 C_in units over one C_f unit) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference.
 
 The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al., "A Single-Chip and Low Power CMOS Amplifier for Neural Signal Detection", Chinese Journal of Semiconductors 27(8), 2006, section 3, from 0.6 um and 2.5 V to the kit's 1.8 V devices.
 
@@ -25,7 +25,7 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 
 ## Results
 
-Last run: `signoff run signoff/kapcuffamp.toml -j 8` on this tree (SIGNOFF OPEN, 2 min 5 s on 8 cores). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
+Last run: `signoff run signoff/kapcuffamp.toml -j 6` on this tree (SIGNOFF OPEN, 4 min 31 s with its four planted faults). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|---|
@@ -54,6 +54,8 @@ The drawn INA core (doc/notes/layout.md) passes DRC, LVS and extraction in `sign
 
 Outside the sign-off: the channel's linear DC differential input range is -18.4 to +18.0 mV at tt, -15.8 to +15.3 mV at slow_cold and -21.5 to +20.2 mV at fast_hot (1 dB gain loss), and the lead_bias elements conduct only while a lead is above vcm05, so power-up and steps that move a lead down recover over days to years (doc/records/recovery.md, `make recovery`, extracted core). The INA's tail cascodes keep less than 100 mV of V_DS - V_DSAT at ss_85c_1v6 (1.7 mV), ss_m20c_1v6_rc_low (41.5 mV) and slow_cold (99.8 mV) (doc/records/corners.md, `make crossings`, schematic operating point; doc/notes/ina.md says why).
 
+The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with their plots, the records and the changes from the original design. `make record` drives the behavioural model with a 4 s seeded train of compound action potentials (96 of about 10 uV, 8 near 1 mV) and its input noise: 78 of the small and all 8 large events were found with no false detection, at an SNR of 15.2 dB and 53.2 dB (doc/records/record.md, model at tt). The channel's f_hp lies in the millihertz, so 50 Hz mains and electrode drift reach the output with the full 60 dB; in the record a 0.2 mV, 50 Hz term passes at 60.1 dB and only the detection filter removes it.
+
 ![INA core layout](doc/images/ina_layout.png)
 
 ## Building and testing
@@ -63,7 +65,7 @@ The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROO
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
 
-`make model` compiles the Verilog-A model (model/kapcuffamp.va) with OpenVAF into build/model/ and runs its bench at tt (doc/notes/model.md). `make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
+`make datasheet` rewrites doc/datasheet.md and its plots from the last `signoff run` and the committed records, and `make record` writes doc/records/record.md and doc/images/record.png from a run of the model. `make model` compiles the Verilog-A model (model/kapcuffamp.va) with OpenVAF into build/model/ and runs its bench at tt (doc/notes/model.md). `make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
 
 `make corners` runs `make crossings` and `make recovery`. `make crossings` runs the channel benches and a saturation-margin bench at the five sign-off corners and at four more crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. `make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Each keeps its failures in its record and then fails. None of them is part of the sign-off. `JOBS=N` sets their parallel ngspice runs (4 by default).
 
@@ -73,11 +75,11 @@ The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROO
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
-| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), the recovery benches with their own configuration (benches/recovery/), and the block and channel decks of the model bench (benches/model/) |
-| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH), the model bench (python3 -m measure.model), and the recovery and mismatch records (measure/records.py) |
+| benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), the recovery benches with their own configuration (benches/recovery/), the block and channel decks of the model bench (benches/model/), and the record deck (benches/record/) |
+| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH), the model bench (python3 -m measure.model), the spike-train record (python3 -m measure.record), and the recovery and mismatch records (measure/records.py) |
 | model/ | the Verilog-A model of the channel |
 | signoff/ | sign-off configurations (the channel, and the drawn INA core alone), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | layout/ | the Magic Tcl script that draws the INA core, ina_open |
-| tools/ | tools/corners.py runs the benches at the corners and crossings and writes their record; tools/layout_png.py renders the layout image |
-| doc/ | design review table, design notes, generated records (doc/records/) and images |
+| tools/ | tools/corners.py runs the benches at the corners and crossings and writes their record; tools/layout_png.py renders the layout image; tools/spike_train.py writes the record's seeded train; tools/datasheet.py writes the datasheet |
+| doc/ | datasheet (generated), design review table, design notes, generated records (doc/records/) and images |

@@ -1,6 +1,6 @@
 # Gain stage
 
-The gain stage is an inverting capacitive-feedback amplifier. The INA output drives C_in (50 units) into the summing node `sum`, and C_f (1 unit) and the pseudo-resistor `fb_pseudo` close the loop from `out` back to `sum`. gain_ota holds `sum` at vref06, so the midband gain is -C_in/C_f = -50 V/V and the INA offset is blocked by C_in. Both band corners are set here. The high-pass corner is 1/(2 pi R_pr C_f), and the low-pass corner is beta times the OTA's GBW, with beta = C_f/(C_in + C_f + C_sum), about 1/57.
+The gain stage is an inverting capacitive-feedback amplifier. The INA output drives C_in (53 units) into the summing node `sum`, and C_f (1 unit) and the pseudo-resistor `fb_pseudo` close the loop from `out` back to `sum`. gain_ota holds `sum` at vref06, so the midband gain is -C_in/C_f = -53 V/V and the INA offset is blocked by C_in. C_in was first 50 units; three more centre the channel gain at 60.0 dB at tt (60.07 dB in the sign-off run), because the INA's follower loops and the gain stage's finite loop gain leave each stage a little short of its ratio. Both band corners are set here. The high-pass corner is 1/(2 pi R_pr C_f), and the low-pass corner is beta times the OTA's GBW, with beta = C_f/(C_in + C_f + C_sum), about 1/60.
 
 The capacitor unit is a cap_mim_m3_1 of 7 um x 7 um (about 103 fF with its perimeter). Every unit is its own instance, so each gets its own mismatch draw, and C_f sits at the centre of the C_in array.
 
@@ -24,7 +24,7 @@ gain_stage ties `ota_inn` to `sum` around one instance of gain_stage_open (`xsta
 
 ## Results
 
-Block testbench gain_block (50 kOhm and 330 fF source at vref06, 10 mVpp at 1 kHz, the real buffer with 5 pF as load, ideal 1 uA sinks) and gain_stab (Tian's double injection at the `sum`/`ota_inn` break, the same source and load), schematic with wire loads, gmin = 1e-15. These block runs were made before fb_pseudo had its vss port and inner wire loads, and were not repeated since. The channel figures in the README come from the current cell.
+Block testbench gain_block (50 kOhm and 330 fF source at vref06, 10 mVpp at 1 kHz, the real buffer with 5 pF as load, ideal 1 uA sinks) and gain_stab (Tian's double injection at the `sum`/`ota_inn` break, the same source and load), schematic with wire loads, gmin = 1e-15. These block runs were made with C_in at 50 units, before fb_pseudo had its vss port and inner wire loads, and were not repeated since. The channel figures in the README come from the current cell.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

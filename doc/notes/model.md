@@ -52,6 +52,17 @@ The model's noise is 0.5 % above the block runs' own integral, because the white
 
 tests/faults/wide_feedback_cap.patch is a deliberate test bug in cells/gain_caps.sch: the feedback capacitor C_f is typed as a 10 um by 10 um MIM unit instead of the array's 7 um unit, about twice the area. The gain stage then gives about 6 dB less, the block runs carry it into the model's gain parameter, and the row model_gain_corners, on the model's own gain_db, must fail. The transistor and model gains move together, so model_gain alone would not catch it.
 
+## Spike-train record
+
+`make record` (measure/record.py) drives the compiled model with the parameters of `make model` at tt and a 4 s train from tools/spike_train.py (seed 1729), through the electrode networks, with the model's input noise from a trnoise source in series with one lead. The threshold and matching rules and the result are in doc/records/record.md. A class of events passes when at least 75 % of its small events, or all of its large ones, are found.
+
+Failures met:
+
+- PWL points that fell on the 10 us breakpoints of trnoise sometimes drove ngspice to steps near 1e-13 s, and one run took 5.5 minutes instead of 30 s. Every PWL point after t = 0 now sits 5 us off that grid, and a test checks the offset.
+- ngspice's manual does not define the 1/f amplitude of trnoise. The white density is 2 NA^2 NT and the 1/f density NAMP^2 / (pi f), found from ngspice's source and checked by a Welch estimate on a 4 s run, so NAMP = vn_white sqrt(pi f_corner). trnoise does not repeat under `.options seed`, `setseed` or `rndseed`, so the noise waveform and the counts of small events move by a few from run to run (four runs with the stand-in parameters found 85, 85, 90 and 91 of 96).
+- With 2 mV of 50 Hz between the leads the output sat within 20 mV of a limit for 71 % of the run and no small event was found, because f_hp is in the millihertz and the term passes at 60 dB. The train carries 0.2 mV of 50 Hz (`--mains-v` sets it).
+- A detection band of 250 Hz to 5 kHz found about half of the 10 uV events at a threshold of 4.5 sigma; 300 Hz to 2 kHz, the band of a 1 to 2 ms CAP, finds about 80 to 90 %.
+
 ## Not run
 
 The model's noise and supply feedthrough are checked against the channel benches only through the table above; no row judges them. The model was not run with mismatch, and its power-up and step tails were not run, because without the lead_bias element they would only repeat the linear time constant 1 / (2 pi f_hp) that doc/records/recovery.md already uses.
