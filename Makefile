@@ -5,6 +5,7 @@ CELLS := bias_core ref_ota ina_ota ina_cascodes ina_mirror ina_res lead_bias \
          gain_ota gain_caps fb_pseudo buffer_ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODEL_OSDI := build/model/kapcuffamp.osdi
 
 .PHONY: netlists core layout typ blocks corners crossings recovery mismatch model model-osdi record datasheet test pytest signoff clean
 
@@ -72,16 +73,22 @@ RECOVERY_DC := signoff sim benches/recovery/recovery.toml range pseudo --corner 
 # the ac run's status also counts rows that the record does not use (f_hp_gmin is unmeasured
 # at slow_cold), so the record checks f_hp at every corner itself
 RECOVERY_AC := signoff sim signoff/kapcuffamp.toml ac --corner $(RECOVERY_CORNERS) -j $(JOBS) --out build/recovery/ac
+# the tails through the model, with its parameters from the model bench at each corner
+RECOVERY_MODEL := signoff sim signoff/kapcuffamp.toml model --corner $(RECOVERY_CORNERS) -j $(JOBS) --out build/recovery/model
+RECOVERY_TAILS := python3 -m measure.tails build/recovery/model build/recovery/dc build/recovery/tails $(RECOVERY_CORNERS)
 
-recovery: core
+recovery: core $(MODEL_OSDI)
 	@status=0; \
 	$(RECOVERY_TRANSIENT) || status=1; \
 	$(RECOVERY_DC) || status=1; \
 	$(RECOVERY_AC) || true; \
+	$(RECOVERY_MODEL) || status=1; \
+	$(RECOVERY_TAILS) || status=1; \
 	python3 -m measure.records recovery doc/records/recovery.md \
 	    --transient build/recovery/transient --transient-corners $(RECOVERY_CORNERS) \
-	    --dc build/recovery/dc --ac build/recovery/ac \
-	    --command "$(RECOVERY_TRANSIENT)" --command "$(RECOVERY_DC)" --command "$(RECOVERY_AC)" || status=1; \
+	    --dc build/recovery/dc --ac build/recovery/ac --tails build/recovery/tails \
+	    --command "$(RECOVERY_TRANSIENT)" --command "$(RECOVERY_DC)" --command "$(RECOVERY_AC)" \
+	    --command "$(RECOVERY_MODEL)" --command "$(RECOVERY_TAILS)" || status=1; \
 	exit $$status
 
 # fixed-seed mismatch samples, then doc/records/mismatch.md
@@ -99,7 +106,6 @@ mismatch: core
 	exit $$status
 
 # the Verilog-A model, compiled for ngspice's OSDI, and its bench at tt
-MODEL_OSDI := build/model/kapcuffamp.osdi
 
 model-osdi: $(MODEL_OSDI)
 

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Power-up and overload recovery run through teraohm pseudo-resistors, and the default gmin (1e-12 S across each junction) sets f_hp near 0.4 Hz and hides slow recovery.
      - serious
      - gmin is lowered to 1e-15 in the project's spice options. Power-up and electrode-step recovery belong to make corners.
-     - The ac bench repeats its sweep at gmin = 1e-16 and prints the shift of f_hp, held to 2 % by the project row f_hp_gmin. make corners runs make recovery, which simulates power-up from 0 V and 5 mV and 50 mV electrode steps on transistors at tt, slow_cold and fast_hot for 200 s, sweeps lead_bias at three gmin values, and states the longer recoveries from that sweep and f_hp in doc/records/recovery.md. No row judges them. The behavioural model has no lead_bias element, so the tails through it are not run; that item stands in signoff/pending (model_tails).
+     - The ac bench repeats its sweep at gmin = 1e-16 and prints the shift of f_hp, held to 2 % by the project row f_hp_gmin. make corners runs make recovery, which simulates power-up from 0 V and 5 mV and 50 mV electrode steps on transistors at tt, slow_cold and fast_hot for 200 s, sweeps lead_bias at three gmin values, and states the longer recoveries from that sweep and f_hp in doc/records/recovery.md. No row judges them. The same tails run through the behavioural model, whose leads carry a pseudo-resistor fitted to the lead_bias sweep, for up to a century on a scaled time axis (the tails section of doc/records/recovery.md).
    * - 5
      - vref06 carries the whole INA output current. A reference of 300 kOhm source impedance costs 0.5 dB of gain, and the INA offset current moves vref06.
      - moderate

@@ -25,7 +25,9 @@ MODEL_OSDI = ROOT / "build" / "model" / "kapcuffamp.osdi"
 NOISE_BAND = (100.0, 10e3)
 MIDBAND = 1e3
 PARAMETERS = ("gain", "f_hp", "f_lp", "lp_order", "vn_white", "f_corner", "psrr_db", "vdd_nominal", "vout",
-              "v_high", "v_low", "v_lead")
+              "v_high", "v_low", "v_lead", "lead_is", "lead_slope", "lead_g_reverse")
+LEAD_ELEMENT = ROOT / "build" / "netlist" / "lead_bias.spice"
+LEAD_FIT_V = (0.05, 0.3)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
@@ -181,6 +183,31 @@ def integrated_rms(frequency, density, low=NOISE_BAND[0], high=NOISE_BAND[1]):
     return float(np.sqrt(trapezoid(density[inside], frequency[inside])))
 
 
+def lead_fit(voltage, current, window=LEAD_FIT_V):
+    """(is, slope, g_reverse) of I = is (exp(V / slope) - 1) + g_reverse V for one lead_bias element.
+
+    The exponential is fitted where the element conducts forward, and g_reverse takes what the
+    reverse end of the sweep carries beyond -is.
+    """
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    forward = (voltage >= window[0]) & (voltage <= window[1])
+    if np.count_nonzero(forward) < 3 or np.any(current[forward] <= 0):
+        raise MeasurementError("the lead element does not conduct forward in the fit window")
+    # the -1 of the exponential matters at the low end of the window, so the fit is repeated with it
+    saturation = 0.0
+    for _ in range(8):
+        slope_fit, intercept = np.polyfit(voltage[forward], np.log(current[forward] + saturation), 1)
+        if slope_fit <= 0:
+            raise MeasurementError("the lead element's forward current does not grow with voltage")
+        saturation = float(np.exp(intercept))
+    slope = 1 / slope_fit
+    reverse = int(np.argmin(voltage))
+    if voltage[reverse] >= 0:
+        raise MeasurementError("the lead sweep has no reverse side")
+    beyond = current[reverse] + saturation * (1 - np.exp(voltage[reverse] / slope))
+    return saturation, float(slope), float(max(beyond / voltage[reverse], 0.0))
+
+
 def swing_limits(sweeps, slope=0.5):
     """Highest and lowest output at which every follower sweep still has the given incremental gain."""
     highs, lows = [], []
@@ -270,6 +297,12 @@ def block_runs(work, header, netlist):
     parameters["v_high"], parameters["v_low"] = swing_limits([(swing["v(gain_out)"].real, swing["v(out)"].real)])
     parameters["vout"] = output
     parameters["v_lead"] = lead
+
+    # i(vlead) flows from the lead side through the source, so the element carries its negative
+    run("lead.sp", work / "lead", "circuit.spice", f".include {header}\n.include {LEAD_ELEMENT}\n")
+    sweep_plot = plot(work / "lead", "lead.raw")
+    parameters["lead_is"], parameters["lead_slope"], parameters["lead_g_reverse"] = lead_fit(
+        sweep_plot.scale.real, -np.asarray(sweep_plot["i(vlead)"]).real)
     parameters["vdd_nominal"] = float(os.environ["SIGNOFF_VDD"])
     return parameters, integrated_rms(noise_frequency, density)
 

@@ -436,7 +436,7 @@ def spice_options(config, failures):
     return None
 
 
-def write_recovery(out, transient, dc, ac, commands, corners_transient):
+def write_recovery(out, transient, dc, ac, commands, corners_transient, tails=None):
     from measure.recovery import (BAND_V, RESISTANCE_POINTS_V, lead_sweeps, point_label, recovery_time,
                                   time_to_difference)
     failures = []
@@ -677,15 +677,56 @@ def write_recovery(out, transient, dc, ac, commands, corners_transient):
                   "zero and the junction is reversed, so the leads of a power-up, which start at 0 V, and the lead "
                   "that a step moves down return only through leakage. Where that leakage is set by gmin "
                   f"({', '.join(limited)}), every figure that rests on it is a lower bound.", ""]
+    if tails is not None:
+        lines += tails_section(tails, corners_transient, failures)
     lines += ["## Not run", "",
-              "No mismatch sample and no crossing of the three corners was run on these benches, and the tails "
-              "beyond the simulated span come from the estimates above, not from the channel's model, which is "
-              "not built yet.", ""]
+              "No mismatch sample and no crossing of the three corners was run on these benches. The estimates "
+              "above and the model's tails rest on the same lead_bias element, so they are not independent checks "
+              "of each other.", ""]
     if failures:
         lines += ["## Failed", ""] + [f"- {failure}" for failure in failures] + [""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines).rstrip() + "\n")
     return failures
+
+
+TAIL_COLUMNS = (("t_power_leads_s", "Leads after power-up"), ("t_step_50mv_leads_s", "Leads after a 50 mV step"),
+                ("t_step_50mv_in_range_s", "INA input range after a 50 mV step"))
+
+
+def tails_section(folder, corners, failures):
+    """The power-up and step tails that measure.tails ran through the model."""
+    lines = ["## Tails through the model", "",
+             "The behavioural model (doc/notes/model.md) with the parameters of its bench at the same corner, "
+             "including each lead's pseudo-resistor fitted to a sweep of one lead_bias element, runs the power-up "
+             "and a 50 mV step for up to a century on a time axis scaled by 1e5 (`python3 -m measure.tails`). The "
+             "leads start at 0 V for the power-up and from the operating point for the step, and a figure is the "
+             "time until the node stays within 10 mV of its level, or the lead difference within the channel's DC "
+             "input range. The model's output follows the lead difference alone, with no limit at the INA, so the "
+             "output's own tail is left to the estimates above.", "",
+             "| Corner | " + " | ".join(label for _, label in TAIL_COLUMNS) + " |",
+             "|---|" + "---|" * len(TAIL_COLUMNS)]
+    for corner in corners:
+        path = Path(folder) / corner / "figures.txt"
+        try:
+            figures = read_figures(path, allow_not_settled=True)
+        except MeasurementError as error:
+            failures.append(f"tails at {corner}: {error}")
+            lines.append(f"| {corner} | " + " | ".join("failed" for _ in TAIL_COLUMNS) + " |")
+            continue
+        cells = []
+        for name, _ in TAIL_COLUMNS:
+            value = figures.get(name)
+            if value is None:
+                failures.append(f"tails at {corner}: no value of {name}")
+                cells.append("failed")
+            elif value == NOT_SETTLED:
+                left = figures.get(name.removeprefix("t_").removesuffix("_s") + "_error_end_mv")
+                cells.append("not settled in a century" + (f", {number(left, 3)} mV left" if left is not None else ""))
+            else:
+                cells.append(seconds(value))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def main(arguments):
@@ -704,6 +745,7 @@ def main(arguments):
     recovery.add_argument("--dc", required=True)
     recovery.add_argument("--ac", required=True)
     recovery.add_argument("--command", action="append", default=[])
+    recovery.add_argument("--tails", help="the folder that python3 -m measure.tails wrote")
     options = parser.parse_args(arguments)
 
     try:
@@ -713,7 +755,7 @@ def main(arguments):
             failures = write_mismatch(options.out, options.config, runs, options.jobs)
         else:
             failures = write_recovery(options.out, options.transient, options.dc, options.ac, options.command,
-                                      options.transient_corners.split(","))
+                                      options.transient_corners.split(","), options.tails)
     except (MeasurementError, OSError, tomllib.TOMLDecodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

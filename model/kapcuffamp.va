@@ -18,9 +18,11 @@ module kapcuffamp(inp, inn, out, vdd, vss);
     parameter real v_high = 1.6;
     parameter real v_low = 0.2;
     parameter real sharpness = 8 from [2:inf);
-    // the leads' own bias is a pseudo-resistor of teraohms; this only gives the inputs a DC level
+    // each lead's pseudo-resistor conducts forward above v_lead and leaks below it
     parameter real v_lead = 0.5;
-    parameter real r_lead = 1e13 from (0:inf);
+    parameter real lead_is = 5e-16 from (0:inf);
+    parameter real lead_slope = 0.033 from (0:inf);
+    parameter real lead_g_reverse = 0 from [0:inf);
 
     real tau_hp, tau_lp, supply_gain, band, room;
 
@@ -31,9 +33,11 @@ module kapcuffamp(inp, inn, out, vdd, vss);
         tau_lp = sqrt(pow(2, 1.0 / lp_order) - 1) / (2 * `M_PI * f_lp);
         supply_gain = gain * pow(10, -psrr_db / 20);
 
-        // input bias
-        I(inp, vss) <+ (V(inp, vss) - v_lead) / r_lead;
-        I(inn, vss) <+ (V(inn, vss) - v_lead) / r_lead;
+        // lead bias
+        I(inp, vss) <+ lead_is * (limexp((V(inp, vss) - v_lead) / lead_slope) - 1)
+                       + lead_g_reverse * (V(inp, vss) - v_lead);
+        I(inn, vss) <+ lead_is * (limexp((V(inn, vss) - v_lead) / lead_slope) - 1)
+                       + lead_g_reverse * (V(inn, vss) - v_lead);
 
         // input-referred noise on the lead difference
         I(noisy) <+ V(noisy) - V(inp, inn);

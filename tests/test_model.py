@@ -122,3 +122,18 @@ def test_parameter_file_lacking_a_key_fails(tmp_path):
     path.write_text(json.dumps({"gain": 1000.0}))
     with pytest.raises(MeasurementError):
         model.print_card(path)
+
+
+def test_lead_element_is_read_back():
+    voltage = np.linspace(-0.6, 0.6, 241)
+    current = 5e-16 * (np.exp(voltage / 0.033) - 1) + 2e-16 * voltage
+    saturation, slope, reverse = model.lead_fit(voltage, current)
+    assert saturation == pytest.approx(5e-16, rel=0.02)
+    assert slope == pytest.approx(0.033, rel=0.01)
+    assert reverse == pytest.approx(2e-16, rel=0.05)
+
+
+def test_lead_element_that_never_conducts_fails():
+    voltage = np.linspace(-0.6, 0.6, 241)
+    with pytest.raises(MeasurementError):
+        model.lead_fit(voltage, -1e-16 * np.ones_like(voltage))

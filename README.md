@@ -25,7 +25,7 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 
 ## Results
 
-Last run: `signoff run signoff/kapcuffamp.toml -j 6` on this tree (SIGNOFF OPEN, 4 min 31 s with its four planted faults). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
+Last run: `signoff run signoff/kapcuffamp.toml -j 6` on this tree (SIGNOFF OPEN, 4 min 15 s with its three planted faults). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|---|
@@ -52,9 +52,9 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fa
 
 The drawn INA core (doc/notes/layout.md) passes DRC, LVS and extraction in `signoff run signoff/ina.toml` (SIGNOFF PASS): 59,971 um2, 404.1 um by 148.4 um, 4,673 fF of extracted wiring, and a differential follower-loop margin of 84.3 to 87.6 degrees at the five corners on the extracted netlist.
 
-Outside the sign-off: the channel's linear DC differential input range is -18.4 to +18.0 mV at tt, -15.8 to +15.3 mV at slow_cold and -21.5 to +20.2 mV at fast_hot (1 dB gain loss), and the lead_bias elements conduct only while a lead is above vcm05, so power-up and steps that move a lead down recover over days to years (doc/records/recovery.md, `make recovery`, extracted core). The INA's tail cascodes keep less than 100 mV of V_DS - V_DSAT at ss_85c_1v6 (1.7 mV), ss_m20c_1v6_rc_low (41.5 mV) and slow_cold (99.8 mV) (doc/records/corners.md, `make crossings`, schematic operating point; doc/notes/ina.md says why).
+Outside the sign-off: the channel's linear DC differential input range is -18.4 to +18.0 mV at tt, -15.8 to +15.3 mV at slow_cold and -21.5 to +20.2 mV at fast_hot (1 dB gain loss), and the lead_bias elements conduct only while a lead is above vcm05, so power-up and steps that move a lead down recover over days to years: through the model the leads settle 2.33 years after power-up at tt, 11.1 years at slow_cold and 2.64 days at fast_hot (doc/records/recovery.md, `make recovery`, transistor runs on the extracted core and tails on the model). The INA's tail cascodes keep less than 100 mV of V_DS - V_DSAT at ss_85c_1v6 (1.7 mV), ss_m20c_1v6_rc_low (41.5 mV) and slow_cold (99.8 mV) (doc/records/corners.md, `make crossings`, schematic operating point; doc/notes/ina.md says why).
 
-The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with their plots, the records and the changes from the original design. `make record` drives the behavioural model with a 4 s seeded train of compound action potentials (96 of about 10 uV, 8 near 1 mV) and its input noise: 78 of the small and all 8 large events were found with no false detection, at an SNR of 15.2 dB and 53.2 dB (doc/records/record.md, model at tt). The channel's f_hp lies in the millihertz, so 50 Hz mains and electrode drift reach the output with the full 60 dB; in the record a 0.2 mV, 50 Hz term passes at 60.1 dB and only the detection filter removes it.
+The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with their plots, the records and the changes from the original design. `make record` drives the behavioural model with a 4 s seeded train of compound action potentials (96 of about 10 uV, 8 near 1 mV) and its input noise: 78 of the small and all 8 large events were found with no false detection, at an SNR of 15.0 dB and 53.1 dB (doc/records/record.md, model at tt). The channel's f_hp lies in the millihertz, so 50 Hz mains and electrode drift reach the output with the full 60 dB; in the record a 0.2 mV, 50 Hz term passes at 60.1 dB and only the detection filter removes it.
 
 ![INA core layout](doc/images/ina_layout.png)
 
@@ -67,7 +67,7 @@ The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROO
 
 `make datasheet` rewrites doc/datasheet.md and its plots from the last `signoff run` and the committed records, and `make record` writes doc/records/record.md and doc/images/record.png from a run of the model. `make model` compiles the Verilog-A model (model/kapcuffamp.va) with OpenVAF into build/model/ and runs its bench at tt (doc/notes/model.md). `make core` writes the leaf netlists and draws the INA core (build/layout/ina_open.gds), and `make layout` also renders doc/images/ina_layout.png and extracts the core through signoff. `make blocks` runs the block benches at tt.
 
-`make corners` runs `make crossings` and `make recovery`. `make crossings` runs the channel benches and a saturation-margin bench at the five sign-off corners and at four more crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. `make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Each keeps its failures in its record and then fails. None of them is part of the sign-off. `JOBS=N` sets their parallel ngspice runs (4 by default).
+`make corners` runs `make crossings` and `make recovery`. `make crossings` runs the channel benches and a saturation-margin bench at the five sign-off corners and at four more crossings of process, supply, temperature and passives (benches/corners/crossings.toml), and rewrites doc/records/corners.md. `make recovery` runs the power-up, electrode-step, DC input range and lead_bias benches of benches/recovery/ at tt, slow_cold and fast_hot, then the same power-up and a 50 mV step through the model for up to a century, and writes doc/records/recovery.md. `make mismatch` runs 300 fixed-seed samples of the cmrr bench at tt and 30 samples each of tran and thd at slow_cold and fast_hot, and writes doc/records/mismatch.md. Each keeps its failures in its record and then fails. None of them is part of the sign-off. `JOBS=N` sets their parallel ngspice runs (4 by default).
 
 ## Layout of the tree
 

@@ -49,7 +49,7 @@ DC levels at the operating point of the ac bench of `signoff run signoff/kapcuff
 
 ## Results
 
-From the last `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 270 s of checks). A row marked extracted core simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads, as the cell netlists of its runs show. signoff labels such figures "on the schematic", its word for a run that is not wholly extracted. Rows judged on the behavioural model are marked model. The margin is the distance to the nearest limit at the worst corner, negative beyond it.
+From the last `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 254 s of checks). A row marked extracted core simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads, as the cell netlists of its runs show. signoff labels such figures "on the schematic", its word for a run that is not wholly extracted. Rows judged on the behavioural model are marked model. The margin is the distance to the nearest limit at the worst corner, negative beyond it.
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high | Worst | Margin | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -138,8 +138,8 @@ From the record "Spike-train record" of `make record`, on the behavioural model 
 
 | Class | Placed | Found | Missed | False detections | SNR (dB) |
 |---|---|---|---|---|---|
-| small | 96 | 78 | 18 | 0 | 15.2 |
-| large | 8 | 8 | 0 | 0 | 53.2 |
+| small | 96 | 78 | 18 | 0 | 15.0 |
+| large | 8 | 8 | 0 | 0 | 53.1 |
 
 ## Mismatch
 
@@ -251,4 +251,3 @@ The items still unmet or not built, as signoff/pending lists them:
 | Item | State |
 |---|---|
 | kapcuffamp:spec:f_hp_gmin | 5.3 % at tt against 2 % (f_hp 6.43 mHz at gmin 1e-15, 6.09 mHz at 1e-16, extracted INA core), 0.07 % at fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high, and not measured at slow_cold, where the operating point at gmin 1e-16 fails (gmin and source stepping fail and the transient fallback rails the gain stage); three attempts at a lower gmin and five fb_pseudo stacks recorded in the design note "gmin and the high-pass corner" |
-| model_tails | the power-up and electrode-step tails through the model are not run: the model has no lead_bias element, so its leads settle with linear time constants only, and the tails stand as estimates from the lead_bias sweep in the record "Recovery" |

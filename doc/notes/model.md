@@ -13,8 +13,9 @@ model/kapcuffamp.va is the channel as an integrator simulates it: a lead differe
 | vout | output level | V |
 | v_high, v_low | output limits | V |
 | v_lead | DC level of the leads | V |
+| lead_is, lead_slope, lead_g_reverse | each lead's pseudo-resistor, I = lead_is (exp(V / lead_slope) - 1) + lead_g_reverse V with V the lead above v_lead | A, V, S |
 
-The high-pass is the input less its own first-order low-pass at f_hp. The output is gain times the band-passed difference, passed through a soft limit x / (1 + |x / room|^8)^(1/8), where room is v_high - vout above the level and vout - v_low below it, so that a 0.5 Vpp output is compressed by less than 0.1 %. Each input reaches v_lead through r_lead (1e13 Ohm), which only gives the inputs a DC level behind the electrode capacitors. The model has no lead_bias element: its leads do not show the one-way conduction of the pseudo-resistors, and a step or power-up settles with the linear time constants alone.
+The high-pass is the input less its own first-order low-pass at f_hp. The output is gain times the band-passed difference, passed through a soft limit x / (1 + |x / room|^8)^(1/8), where room is v_high - vout above the level and vout - v_low below it, so that a 0.5 Vpp output is compressed by less than 0.1 %. Each input reaches v_lead through a pseudo-resistor of its own, fitted to a sweep of one lead_bias element, so that the model's leads conduct forward above v_lead and only leak below it, as the transistors do. The fit follows the swept current within about 10 % from -0.6 V to +0.3 V and within a factor of two at +0.6 V (tt). The model's output follows the lead difference alone: it has no limit at the INA's input range, and a common-mode move of the leads leaves it still.
 
 ## Model bench
 
@@ -26,12 +27,13 @@ The model bench (bench model of signoff/kapcuffamp.toml, `python3 -m measure.mod
 | ina_noise.sp | as ina.sp, with vref06 and vcm05 as ideal sources at their levels | INA output noise |
 | gain.sp | a source at the INA output level, the buffer as load, and a copy on an ideal vref06 for the noise | ina_out and vdd to gain_out, gain stage output noise |
 | buffer.sp | a source at the gain stage output level, 5 pF | gain_out and vdd to out, output noise, follower sweep for v_high and v_low |
+| lead.sp | one lead_bias element swept from -0.6 V to +0.6 V | lead_is and lead_slope from the forward side (0.05 V to 0.3 V), lead_g_reverse from the reverse end |
 
 The channel response is the product of the three block responses, and the supply response is the sum of each block's own supply response carried through the blocks after it. Both are exact for a linear channel, because each block run holds its input still while vdd moves. Noise is different: the noise of vref06 reaches the output through R_F and the INA, and through the gain stage's non-inverting input, in opposite phase, and cancels in the channel. Block runs would count it twice as power, so the noise runs use ideal references, and the bias noise is left out of the model. The input-referred noise of the block runs agrees with the channel's noise bench within 0.1 % (3.684 uVrms against 3.683 at tt). vn_white and f_corner are a least-squares fit of the input-referred density from 100 Hz to 10 kHz, and lp_order is the pole count whose response two octaves above f_lp lies closest to the cascade.
 
 ## Results
 
-`signoff sim signoff/kapcuffamp.toml model --corner tt,slow_cold,fast_hot,ss_85c_1v6,ff_85c_1v6_rc_high -j 5` (parameters from block runs with the extracted INA core; model figures from the model).
+The model bench of `signoff run signoff/kapcuffamp.toml -j 6` (parameters from block runs with the extracted INA core; model figures from the model).
 
 | Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
@@ -45,6 +47,7 @@ The channel response is the product of the three block responses, and the supply
 | model psrr (dB) | 94.08 | 92.81 | 94.81 | 91.55 | 91.95 |
 | lp_order | 1 | 1 | 1 | 1 | 1 |
 | vn_white (nV/sqrt(Hz)), f_corner (Hz) | 31.3, 892 | 30.0, 951 | 32.4, 837 | 34.3, 791 | 36.7, 678 |
+| lead_is (A), lead_slope (mV) | 4.9e-16, 32.7 | 8.9e-18, 38.9 | 2.6e-13, 40.3 | 2.6e-13, 41.1 | 2.6e-13, 40.3 |
 
 The model's noise is 0.5 % above the block runs' own integral, because the white-plus-flicker fit does not follow the density exactly. The model's gain lies 0.01 to 0.03 dB above the channel's, because the cascade of block runs loads ina_out and gain_out slightly differently from the channel.
 
@@ -63,6 +66,14 @@ Failures met:
 - With 2 mV of 50 Hz between the leads the output sat within 20 mV of a limit for 71 % of the run and no small event was found, because f_hp is in the millihertz and the term passes at 60 dB. The train carries 0.2 mV of 50 Hz (`--mains-v` sets it).
 - A detection band of 250 Hz to 5 kHz found about half of the 10 uV events at a threshold of 4.5 sigma; 300 Hz to 2 kHz, the band of a 1 to 2 ms CAP, finds about 80 to 90 %.
 
+## Tails through the model
+
+measure/tails.py runs the model with each corner's parameters through the power-up and a 50 mV step. Failures met:
+
+- A run from 1 ms to 1e9 s stopped with "Timestep too small" at 10 us, and a run to 1e7 s took 3.8 million steps, because ngspice held its step near 2.6 s. Scaling time by 1e5 (electrode capacitors divided, both corners multiplied) brings a century to 3e4 s of simulated time, which runs in seconds.
+- With the trapezoidal rule and steps of 1e6 s, the leads rang about their level at fast_hot (0.574 V against 0.561 V) and the power-up tail read 9.5 days against 2.6 days from the swept element. Gear integration and steps of at most 1e4 s give 2.64 days, against 2.66 days from integrating the fitted element by hand.
+- The output's tail is the high-pass alone in the model, and it was read with steps far longer than 1 / (2 pi f_hp), so it is not reported.
+
 ## Not run
 
-The model's noise and supply feedthrough are checked against the channel benches only through the table above; no row judges them. The model was not run with mismatch, and its power-up and step tails were not run, because without the lead_bias element they would only repeat the linear time constant 1 / (2 pi f_hp) that doc/records/recovery.md already uses.
+The model's noise and supply feedthrough are checked against the channel benches only through the table above; no row judges them. The model was not run with mismatch. Its power-up and step tails run in make recovery (`python3 -m measure.tails`, doc/records/recovery.md) on a time axis scaled by 1e5, because ngspice cannot step from the electrode network's microseconds to decades in one run: the electrode capacitors are divided by the scale and both of the model's corners multiplied by it, which leaves every waveform the same against scaled time.
