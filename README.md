@@ -60,7 +60,7 @@ The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with th
 
 ## Building and testing
 
-The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. KLayout's Python module renders the layout image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), and `signoff`, the project's sign-off command. KLayout's Python module renders the layout image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make typ     # netlists, then the transient bench at tt
     make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
@@ -76,7 +76,7 @@ The project needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under PDK_ROO
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | hand-written levels: bias, ina, gain_stage, buffer and the top kapcuffamp, each with its _open variant |
 | benches/ | channel benches (ac, noise, tran, thd, cmrr, psrr, stab, startup), their shared fixture, block benches, the crossings configuration with the saturation-margin bench (benches/corners/), the recovery benches with their own configuration (benches/recovery/), the block and channel decks of the model bench (benches/model/), and the record deck (benches/record/) |
-| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH), the model bench (python3 -m measure.model), the spike-train record (python3 -m measure.record), and the recovery and mismatch records (measure/records.py) |
+| measure/ | measurement code that reads ngspice raw files (python3 -m measure.post BENCH, python3 -m measure.recovery BENCH), the model bench (python3 -m measure.model), the model tails (python3 -m measure.tails), the spike-train record (python3 -m measure.record), and the recovery and mismatch records (measure/records.py) |
 | model/ | the Verilog-A model of the channel |
 | signoff/ | sign-off configurations (the channel, and the drawn INA core alone), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
