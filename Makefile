@@ -77,8 +77,10 @@ RECOVERY_AC := signoff sim signoff/kapcuffamp.toml ac --corner $(RECOVERY_CORNER
 RECOVERY_MODEL := signoff sim signoff/kapcuffamp.toml model --corner $(RECOVERY_CORNERS) -j $(JOBS) --out build/recovery/model
 RECOVERY_TAILS := python3 -m measure.tails build/recovery/model build/recovery/dc build/recovery/tails $(RECOVERY_CORNERS)
 
+# the tails read the range run's figures, so no folder of an earlier run may survive
 recovery: core $(MODEL_OSDI)
-	@status=0; \
+	@rm -rf build/recovery; \
+	status=0; \
 	$(RECOVERY_TRANSIENT) || status=1; \
 	$(RECOVERY_DC) || status=1; \
 	$(RECOVERY_AC) || true; \
