@@ -7,7 +7,12 @@ csn en inn 100n
 vdd vdd 0 {vdd}
 vsp sp 0 dc 0
 vsn sn 0 dc 0
-xdut inp inn out vdd 0 x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn kapcuffamp_open
+vband band_source 0 dc 0
+rband band_source band 100
+vsettle settle_source 0 dc 0
+rsettle settle_source settle 100
+xdut inp inn out vdd 0 settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn vcm05 vcm05 ina_out ina_out
++ kapcuffamp_open
 cload out 0 5p
 * a start for the gain stage, whose DC level is held only by the pseudo-resistor stack: without it the
 * operating point of the extracted channel failed at ff, 2.0 V, -20 C (doc/notes/channel.md); the
@@ -28,7 +33,7 @@ iinj_ref 0 vref06 dc 0 ac 0
 
 .save v(inp) v(inn) v(out) v(x_p) v(fb_p) v(sum) v(ota_inn) v(buf_fb) v(vref06) v(ref_inn)
 .save i(vinj_xp) i(vinj_sum) i(vinj_buf) i(vinj_ref)
-.save v(xdut.vcm05) v(xdut.ina_out) v(xdut.xina.vcasn) v(xdut.xina.vcasp)
+.save v(vcm05) v(ina_out) v(xdut.xina.vcasn) v(xdut.xina.vcasp)
 .save v(xdut.xbias.xcore.rs_hi)
 
 .control

@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
-C {opin.sym} -600 -360 0 0 {name=p3 lab=vcm05}
+C {opin.sym} -600 -360 0 0 {name=p3 lab=vcm_raw}
 C {opin.sym} -600 -340 0 0 {name=p4 lab=vref_raw}
 C {opin.sym} -600 -320 0 0 {name=p5 lab=ib_ina}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=ib_gain}
@@ -70,17 +70,17 @@ C {lab_pin.sym} 580 0 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vref_raw}
 C {lab_pin.sym} 620 0 0 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 600 160 0 0 {name=RA W=0.35 L=96.4 model=res_high_po spiceprefix=X mult=1}
-T {vref_raw - vcm05, PTAT 0.1 V} 640 150 0 0 0.15 0.15 {}
+T {vref_raw - vcm_raw, PTAT 0.1 V} 640 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 130 0 0 {name=l40 lab=vref_raw}
-C {lab_pin.sym} 600 190 0 0 {name=l41 lab=vcm05}
+C {lab_pin.sym} 600 190 0 0 {name=l41 lab=vcm_raw}
 C {lab_pin.sym} 580 160 0 0 {name=l42 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 320 0 0 {name=RB W=0.35 L=550.8 model=res_high_po spiceprefix=X mult=1}
-T {RB, RC mix 0.4 of vg into vcm05} 640 310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 290 0 0 {name=l43 lab=vcm05}
+T {RB, RC mix 0.4 of vg into vcm_raw} 640 310 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 290 0 0 {name=l43 lab=vcm_raw}
 C {lab_pin.sym} 600 350 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 580 320 0 0 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RC W=0.35 L=828.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 290 0 0 {name=l46 lab=vcm05}
+C {lab_pin.sym} 800 290 0 0 {name=l46 lab=vcm_raw}
 C {lab_pin.sym} 800 350 0 0 {name=l47 lab=vg}
 C {lab_pin.sym} 780 320 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=M8 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,3 +177,51 @@ C {lab_pin.sym} 1500 630 0 0 {name=l112 lab=vss}
 C {capa.sym} 1700 600 0 0 {name=Cw_o_ref m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1700 570 0 0 {name=l113 lab=o_ref}
 C {lab_pin.sym} 1700 630 0 0 {name=l114 lab=vss}
+C {opin.sym} -600 -240 0 0 {name=p9 lab=ib_servo}
+C {opin.sym} -600 -220 0 0 {name=p10 lab=ib_ctl}
+C {opin.sym} -600 -200 0 0 {name=p11 lab=ib_vcm}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M18 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 uA to the servo integrator and transconductor} 1940 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1920 170 0 0 {name=l115 lab=ib_servo}
+C {lab_pin.sym} 1880 200 0 0 {name=l116 lab=vcn}
+C {lab_pin.sym} 1920 230 0 0 {name=l117 lab=o_servo}
+C {lab_pin.sym} 1920 200 0 0 {name=l118 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=M17 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x M1} 1940 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1920 370 0 0 {name=l119 lab=o_servo}
+C {lab_pin.sym} 1880 400 0 0 {name=l120 lab=vbn}
+C {lab_pin.sym} 1920 430 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 1920 400 0 0 {name=l122 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M20 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 uA to the control delay ramp} 2140 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 170 0 0 {name=l123 lab=ib_ctl}
+C {lab_pin.sym} 2080 200 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 2120 230 0 0 {name=l125 lab=o_ctl}
+C {lab_pin.sym} 2120 200 0 0 {name=l126 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M19 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x M1} 2140 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 370 0 0 {name=l127 lab=o_ctl}
+C {lab_pin.sym} 2080 400 0 0 {name=l128 lab=vbn}
+C {lab_pin.sym} 2120 430 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 2120 400 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M22 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 uA to the vcm05 follower} 2340 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 170 0 0 {name=l131 lab=ib_vcm}
+C {lab_pin.sym} 2280 200 0 0 {name=l132 lab=vcn}
+C {lab_pin.sym} 2320 230 0 0 {name=l133 lab=o_vcm}
+C {lab_pin.sym} 2320 200 0 0 {name=l134 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=M21 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x M1} 2340 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 370 0 0 {name=l135 lab=o_vcm}
+C {lab_pin.sym} 2280 400 0 0 {name=l136 lab=vbn}
+C {lab_pin.sym} 2320 430 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 2320 400 0 0 {name=l138 lab=vss}
+C {capa.sym} 1900 600 0 0 {name=Cw_o_servo m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 570 0 0 {name=l139 lab=o_servo}
+C {lab_pin.sym} 1900 630 0 0 {name=l140 lab=vss}
+C {capa.sym} 2100 600 0 0 {name=Cw_o_ctl m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 570 0 0 {name=l141 lab=o_ctl}
+C {lab_pin.sym} 2100 630 0 0 {name=l142 lab=vss}
+C {capa.sym} 2300 600 0 0 {name=Cw_o_vcm m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 570 0 0 {name=l143 lab=o_vcm}
+C {lab_pin.sym} 2300 630 0 0 {name=l144 lab=vss}

@@ -60,10 +60,10 @@ C {lab_pin.sym} 720 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 720 200 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=Cc1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {miller, GBW near 1 MHz with the 53-unit C_in} 740 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 370 0 0 {name=l33 lab=first}
+C {lab_pin.sym} 700 370 0 0 {name=l33 lab=cz}
 C {lab_pin.sym} 700 430 0 0 {name=l34 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 400 0 0 {name=Cc2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 850 370 0 0 {name=l35 lab=first}
+C {lab_pin.sym} 850 370 0 0 {name=l35 lab=cz}
 C {lab_pin.sym} 850 430 0 0 {name=l36 lab=out}
 C {capa.sym} 1100 0 0 0 {name=Cw_tail m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1100 -30 0 0 {name=l37 lab=tail}
@@ -74,3 +74,11 @@ C {lab_pin.sym} 1200 30 0 0 {name=l40 lab=vss}
 C {capa.sym} 1300 0 0 0 {name=Cw_first m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1300 -30 0 0 {name=l41 lab=first}
 C {lab_pin.sym} 1300 30 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=RZ W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
+T {25 kOhm nulling, zero above the crossover with c_f shorted} 1040 390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 370 0 0 {name=l43 lab=first}
+C {lab_pin.sym} 1000 430 0 0 {name=l44 lab=cz}
+C {lab_pin.sym} 980 400 0 0 {name=l45 lab=vss}
+C {capa.sym} 1400 0 0 0 {name=Cw_cz m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 -30 0 0 {name=l46 lab=cz}
+C {lab_pin.sym} 1400 30 0 0 {name=l47 lab=vss}

@@ -14,9 +14,10 @@ CHANNEL = {
     "rs_hi": "xdut.xch.xbias.xcore.rs_hi",
     "vcasn": "xdut.xch.xina.vcasn",
     "vcasp": "xdut.xch.xina.vcasp",
-    "vcm05": "xdut.xch.vcm05",
+    "vcm05": "xdut.vcm05",
     "vref06": "xdut.vref06",
-    "ina_out": "xdut.xch.ina_out",
+    "ina_out": "xdut.ina_out",
+    "sum": "xdut.sum",
     "buffer_tail": "xdut.xch.xbuf.xota.tail",
 }
 
@@ -25,9 +26,10 @@ OPEN = {
     "rs_hi": "xdut.xbias.xcore.rs_hi",
     "vcasn": "xdut.xina.vcasn",
     "vcasp": "xdut.xina.vcasp",
-    "vcm05": "xdut.vcm05",
+    "vcm05": "vcm05",
     "vref06": "vref06",
-    "ina_out": "xdut.ina_out",
+    "ina_out": "ina_out",
+    "sum": "sum",
 }
 
 STAB_SOURCE = {
@@ -36,6 +38,9 @@ STAB_SOURCE = {
     "gain": "vinj_sum",
     "buffer": "vinj_buf",
     "ref": "vinj_ref",
+    "vcm_idle": "vinj_vcm",
+    "vcm_settle": "vinj_vcm",
+    "gain_settle": "vinj_sum",
 }
 
 # device groups of the noise bench on the schematic, first match wins
@@ -50,6 +55,7 @@ SCHEMATIC_GROUPS = [
     ("gain_stage", r"\.xgain\."),
     ("buffer", r"\.xbuf\."),
     ("bias", r"\.xbias\."),
+    ("control", r"\.xctl\."),
 ]
 
 # The extracted ina_open is flat and its devices are numbered, so its groups go by

@@ -76,6 +76,10 @@ def operating_point(folder, nets):
     emit("lead_n_v", node("inn"))
     emit("vcm05_v", node(nets["vcm05"]))
     emit("vref06_v", node(nets["vref06"]))
+    # a leaking switch or junction pulls these away from their references
+    emit("lead_p_vcm05_mv", (node("inp") - node(nets["vcm05"])) * 1e3)
+    emit("lead_n_vcm05_mv", (node("inn") - node(nets["vcm05"])) * 1e3)
+    emit("sum_vref06_mv", (node(nets["sum"]) - node(nets["vref06"])) * 1e3)
     emit("ina_out_v", node(nets["ina_out"]))
     emit("out_dc_v", node("out"))
     if core_current < design.DEAD_FRACTION * design.CORE_CURRENT_A:
@@ -244,6 +248,14 @@ def bench_stab(folder):
     emit("pm_ref_deg", loop_margin(folder, "ref", "vref06", "ref_inn"))
 
 
+def bench_stab_modes(folder):
+    operating_point(folder, design.OPEN)
+    idle = loop_margin(folder, "vcm_idle", "vcm05", "vcm_inn")
+    loaded = loop_margin(folder, "vcm_settle", "vcm05", "vcm_inn")
+    emit("pm_vcm_deg", worst([idle, loaded]))
+    emit("pm_gain_settle_deg", loop_margin(folder, "gain_settle", "sum", "ota_inn"))
+
+
 def bench_startup(folder):
     design_current = operating_point(folder, design.CHANNEL)
     plot = analysis(folder, "startup.raw")
@@ -267,6 +279,7 @@ BENCHES = {
     "cmrr": bench_cmrr,
     "psrr": bench_psrr,
     "stab": bench_stab,
+    "stab_modes": bench_stab_modes,
     "startup": bench_startup,
 }
 

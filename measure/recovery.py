@@ -286,6 +286,57 @@ def bench_steps(folder):
         emit(f"ina_shift_end_{label}_mv", (ina[-1] - ina_rest) * 1e3)
 
 
+def lead_offsets(plot, time, at):
+    """Each lead against vcm05 at a moment of a transient, in mV."""
+    vcm05 = np.interp(at, time, vector(plot, f"v({design.CHANNEL['vcm05']})").real)
+    for name, node in (("lead_p", "v(inp)"), ("lead_n", "v(inn)")):
+        emit(f"{name}_vcm05_end_mv", (np.interp(at, time, vector(plot, node).real) - vcm05) * 1e3)
+
+
+def bench_powerup(folder):
+    operating_point(folder, design.CHANNEL)
+    rest = float(np.real(vector(analysis(folder, "op.raw"), "v(out)")[0]))
+    plot = analysis(folder, "powerup.raw")
+    time = vector(plot, "time").real
+    result = settling(time, vector(plot, "v(out)").real, rest)
+    emit("out_rest_v", rest)
+    emit("out_error_end_mv", result.error * 1e3)
+    lead_offsets(plot, time, time[-1])
+    if not result.settled:
+        print(f"powerup_ms is not measured: out ends {result.error * 1e3:.3g} mV from its rest level",
+              file=sys.stderr)
+        return
+    emit("powerup_ms", result.time * 1e3)
+
+
+def step_recovery(folder, figure):
+    """Time from the electrode step until out stays within the band around its rest level."""
+    operating_point(folder, design.CHANNEL)
+    rest = float(np.real(vector(analysis(folder, "op.raw"), "v(out)")[0]))
+    plot = analysis(folder, "step.raw")
+    time = vector(plot, "time").real
+    edge, size = step_edge(time, (vector(plot, "v(sp)") - vector(plot, "v(sn)")).real)
+    emit("step_mv", size * 1e3)
+    out = vector(plot, "v(out)").real
+    emit("peak_out_v", peak_excursion(time, out, rest, edge))
+    result = settling(time, out, rest, start=edge)
+    emit("out_error_end_mv", result.error * 1e3)
+    lead_offsets(plot, time, time[-1])
+    if not result.settled:
+        print(f"{figure} is not measured: out ends {result.error * 1e3:.3g} mV from its rest level",
+              file=sys.stderr)
+        return
+    emit(figure, (result.time - edge) * 1e3)
+
+
+def bench_step_settle(folder):
+    step_recovery(folder, "step_settle_ms")
+
+
+def bench_step_free(folder):
+    step_recovery(folder, "step_free_ms")
+
+
 RAW_WRITTEN = re.compile(r'raw file "([^"]+)"')
 
 
@@ -330,6 +381,7 @@ def bench_range(folder):
             raise MeasurementError(f"the gain does not fall by {COMPRESSION_DB} dB on the {side} side "
                                    f"within {offset.min() * 1e3:.3g} to {offset.max() * 1e3:.3g} mV")
         emit(f"range_{side}_mv", edge * 1e3)
+    emit("input_range_mv", min(-low, high) * 1e3)
 
 
 def point_label(volts):
@@ -372,6 +424,9 @@ BENCHES = {
     "power": bench_power,
     "steps": bench_steps,
     "range": bench_range,
+    "powerup": bench_powerup,
+    "step_settle": bench_step_settle,
+    "step_free": bench_step_free,
     "pseudo": bench_pseudo,
 }
 

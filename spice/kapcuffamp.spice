@@ -4,10 +4,13 @@
 .include spice/gain_stage.spice
 .include spice/buffer.spice
 
-.subckt kapcuffamp_open inp inn out vdd vss x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn
-xbias vdd vss vcm05 vref06 ib_ina ib_gain ib_buf ref_inn bias_open
+.subckt kapcuffamp_open inp inn out vdd vss settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn
++ vcm05 vcm_inn ina_out sense
+xbias vdd vss vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl ref_inn vcm_inn bias_open
+xctl settle band vdd vss ib_ctl settle_hi settle_lo release_hi release_lo band_hi band_lo control
 xina inp inn ina_out vref06 vcm05 vdd vss ib_ina x_p fb_p x_n fb_n ina_open
-xgain ina_out gain_out vref06 vdd vss ib_gain sum ota_inn gain_stage_open
+xsl inp inn settle_hi vcm05 vdd lead_switch
+xgain ina_out gain_out vref06 vdd vss ib_gain release_hi release_lo sum ota_inn gain_stage_open
 xbuf gain_out out vdd vss ib_buf buf_fb buffer_open
 
 * wiring between blocks
@@ -19,10 +22,18 @@ cw_vref06 vref06 vss 30f
 cw_ib_ina ib_ina vss 30f
 cw_ib_gain ib_gain vss 30f
 cw_ib_buf ib_buf vss 30f
+cw_ib_ctl ib_ctl vss 30f
+cw_settle_hi settle_hi vss 30f
+cw_settle_lo settle_lo vss 30f
+cw_release_hi release_hi vss 30f
+cw_release_lo release_lo vss 30f
+cw_band_hi band_hi vss 30f
+cw_band_lo band_lo vss 30f
 cw_gain_out gain_out vss 30f
 cw_out out vss 30f
 .ends
 
-.subckt kapcuffamp inp inn out vdd vss
-xch inp inn out vdd vss x_p x_p x_n x_n sum sum out vref06 vref06 kapcuffamp_open
+.subckt kapcuffamp inp inn out vdd vss settle band
+xch inp inn out vdd vss settle band x_p x_p x_n x_n sum sum out vref06 vref06 vcm05 vcm05 ina_out ina_out
++ kapcuffamp_open
 .ends

@@ -3,7 +3,7 @@ bias vref06 follower: output impedance, drive and loop gain
 .include spice/bias.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ref_inn bias_open
+xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl ref_inn vcm05 bias_open
 
 * loop break, closed at dc
 vinj ref_inn vref06 dc 0 ac 0
@@ -13,6 +13,8 @@ iinj 0 vref06 dc 0 ac 0
 xd_ina ib_ina ib_ina vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xd_gain ib_gain ib_gain vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xd_buf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd_servo ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd_ctl ib_ctl ib_ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
 * reference load: r_f to ina_out, gain stage input gate, wiring
 rf vref06 ina_out 50k

@@ -10,12 +10,18 @@ Rsource drive in 50k
 Csource in 0 300f
 Ibias_gain ib_gain 0 1u
 Ibias_buf ib_buf 0 1u
+vrelease_hi release_hi 0 0
+vrelease_lo release_lo 0 {vdd}
 
-xgain in out vref06 vdd 0 ib_gain gain_stage
+xgain in out vref06 vdd 0 ib_gain release_hi release_lo gain_stage
 Cw_in in 0 30f
 Cw_out out 0 30f
 xbuf out buf_out vdd_buf 0 ib_buf buffer
 Cload buf_out 0 5p
+
+* a start for the summing node, whose DC is held only by femtosiemens: without it the
+* operating point fails at slow_cold and falls back to a transient
+.nodeset v(xgain.sum)=0.6 v(out)=0.6
 
 .control
 set num_threads=1
@@ -37,7 +43,7 @@ meas ac midband_db max gain_db
 let edge = midband_db - 3
 meas ac f_hp_hz when gain_db=edge rise=1
 meas ac f_lp_hz when gain_db=edge fall=last
-let gain_error_db = 20 * log10(gain_1k / 50)
+let gain_error_db = 20 * log10(gain_1k / 53)
 print gain_error_db
 
 tran 1u 7m 3m 1u

@@ -2,7 +2,7 @@ model bench: buffer block with 5 pF, driven at its input
 .include circuit.spice
 
 vdd vdd 0 dc {vdd} ac 0
-xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf bias
+xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl bias
 
 vin gain_out 0 dc {gain_out_dc} ac 1
 xbuf gain_out out vdd 0 ib_buf buffer

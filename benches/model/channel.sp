@@ -8,7 +8,7 @@ rsp sp ep 1k noisy=0
 csp ep inp 100n
 rsn sn en 1k noisy=0
 csn en inn 100n
-xdut inp inn out vdd 0 kapcuffamp
+xdut inp inn out vdd 0 0 0 kapcuffamp
 cload out 0 5p
 
 .control

@@ -11,12 +11,12 @@ csp ep inp 100n
 rsn sn en 1k noisy=0
 csn en inn 100n
 
-xbias vdd 0 vcm05 vref06 ib_ina_bias ib_gain_bias ib_buf_bias bias
+xbias vdd 0 vcm05 vref06 ib_ina_bias ib_gain_bias ib_buf_bias ib_servo ib_ctl bias
 vm_ina ib_ina ib_ina_bias dc 0
 vm_gain ib_gain ib_gain_bias dc 0
 vm_buf ib_buf ib_buf_bias dc 0
 xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina ina
-xgain ina_out gain_out vref06 vdd 0 ib_gain gain_stage
+xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f
 cw_gain_out gain_out 0 30f

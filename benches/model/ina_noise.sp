@@ -8,7 +8,7 @@ vdd vdd 0 dc {vdd}
 * currents still come from the bias block, whose own references are left unloaded
 vref_quiet vref06 0 dc {vref06_dc}
 vcm_quiet vcm05 0 dc {vcm05_dc}
-xbias vdd 0 vcm05_unused vref06_unused ib_ina ib_gain ib_buf bias
+xbias vdd 0 vcm05_unused vref06_unused ib_ina ib_gain ib_buf ib_servo ib_ctl bias
 
 vsp sp 0 dc 0 ac 0.5
 esn sn 0 sp 0 -1
@@ -18,7 +18,7 @@ rsn sn en 1k noisy=0
 csn en inn 100n
 
 xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina ina
-xgain ina_out gain_out vref06 vdd 0 ib_gain gain_stage
+xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f
 cw_gain_out gain_out 0 30f

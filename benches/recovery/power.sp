@@ -11,6 +11,6 @@ write op.raw
 
 * every node starts at 0 V; 200 s at most 20 ms a step keeps the run under a minute
 tran 10u 200 0 20m uic
-write power.raw v(out) v(inp) v(inn) v(xdut.xch.ina_out) v(xdut.sum) v(xdut.xch.vcm05) v(xdut.vref06) v(vdd)
+write power.raw v(out) v(inp) v(inn) v(xdut.ina_out) v(xdut.sum) v(xdut.vcm05) v(xdut.vref06) v(vdd)
 .endc
 .end

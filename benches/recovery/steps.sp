@@ -12,14 +12,14 @@ write op.raw
 
 * channel and INA gain for the linear excursion
 ac lin 1 1k 1k
-write gain.raw v(out) v(xdut.xch.ina_out) v(sp) v(sn)
+write gain.raw v(out) v(xdut.ina_out) v(sp) v(sn)
 
 * differential steps with a 1 us edge at 1 ms, then 200 s at most 20 ms a step
 tran 10u 200 0 20m
-write step_5mv.raw v(out) v(inp) v(inn) v(xdut.xch.ina_out) v(xdut.sum) v(sp) v(sn)
+write step_5mv.raw v(out) v(inp) v(inn) v(xdut.ina_out) v(xdut.sum) v(sp) v(sn)
 alterparam step = 50m
 reset
 tran 10u 200 0 20m
-write step_50mv.raw v(out) v(inp) v(inn) v(xdut.xch.ina_out) v(xdut.sum) v(sp) v(sn)
+write step_50mv.raw v(out) v(inp) v(inn) v(xdut.ina_out) v(xdut.sum) v(sp) v(sn)
 .endc
 .end

@@ -1,0 +1,71 @@
+kapcuffamp stability bench, settle
+.include spice/kapcuffamp.spice
+rsp sp ep 1k
+csp ep inp 100n
+rsn sn en 1k
+csn en inn 100n
+vdd vdd 0 {vdd}
+vsp sp 0 dc 0
+vsn sn 0 dc 0
+vband band_source 0 dc 0
+rband band_source band 100
+vsettle settle_source 0 dc 0
+rsettle settle_source settle 100
+xdut inp inn out vdd 0 settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn vcm05 vcm_inn ina_out ina_out
++ kapcuffamp_open
+cload out 0 5p
+.nodeset v(sum)=0.55 v(ota_inn)=0.55 v(out)=0.58
+
+* double injection at the vcm05 and gain stage breaks; the others are closed
+vinj_xp fb_p x_p dc 0
+vinj_xn fb_n x_n dc 0
+vinj_vcm vcm_inn vcm05 dc 0 ac 0
+iinj_vcm 0 vcm05 dc 0 ac 0
+vinj_sum ota_inn sum dc 0 ac 0
+iinj_sum 0 sum dc 0 ac 0
+vinj_buf buf_fb out dc 0 ac 0
+vinj_ref ref_inn vref06 dc 0 ac 0
+
+.save v(inp) v(inn) v(out) v(sum) v(ota_inn) v(vref06) v(vcm05) v(vcm_inn) v(ina_out) v(vdd)
+.save i(vinj_vcm) i(vinj_sum) i(vdd)
+.save v(xdut.xina.vcasn) v(xdut.xina.vcasp) v(xdut.xbias.xcore.rs_hi)
+
+.control
+* settle low: vcm05 with only the lead bias on it
+op
+write op.raw
+let supply = v(vdd)
+set supply = "$&supply"
+
+alter @vinj_vcm[acmag] = 1
+ac dec 20 1 1g
+write stab_vcm_idle_v.raw v(vcm05) v(vcm_inn)
+alter @vinj_vcm[acmag] = 0
+alter @iinj_vcm[acmag] = 1
+ac dec 20 1 1g
+write stab_vcm_idle_i.raw i(vinj_vcm)
+alter @iinj_vcm[acmag] = 0
+
+* settle high: leads on vcm05 through S_L, C_f shorted by S_G
+alter vsettle dc = $supply
+op
+write op_settle.raw
+
+alter @vinj_vcm[acmag] = 1
+ac dec 20 1 1g
+write stab_vcm_settle_v.raw v(vcm05) v(vcm_inn)
+alter @vinj_vcm[acmag] = 0
+alter @iinj_vcm[acmag] = 1
+ac dec 20 1 1g
+write stab_vcm_settle_i.raw i(vinj_vcm)
+alter @iinj_vcm[acmag] = 0
+
+alter @vinj_sum[acmag] = 1
+ac dec 20 1 1g
+write stab_gain_settle_v.raw v(sum) v(ota_inn)
+alter @vinj_sum[acmag] = 0
+alter @iinj_sum[acmag] = 1
+ac dec 20 1 1g
+write stab_gain_settle_i.raw i(vinj_sum)
+.endc
+.end

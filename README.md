@@ -11,7 +11,9 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
                                                 R_G   |              |             |
  inn --1k--100n--+-[lead_bias]-- ota_n -- x_n --+  ina_mirror -- ina_out --C_in-- sum --(-) gain_ota -- gain_out -- buffer -- out (5 pF)
    (electrode networks in the benches)                                  +----C_f, fb_pseudo-------+
- bias: constant-gm core, start-up, vcm05, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA
+ S_L (lead_switch): inp and inn to vcm05 while settle is high; S_G (gain_switch): sum to gain_out until about 5 ms after settle falls
+ bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA
+ control: inverters for settle and band, and the release delay of S_G
 ```
 
 ## Ports
@@ -22,6 +24,10 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 | out | out | vref06 (0.60 V at tt, about +1 mV/K) with +/-0.25 V of swing into 5 pF |
 | vdd | supply | 1.6 V to 2.0 V |
 | vss | ground | |
+| settle | in, 1.8 V CMOS | high: both leads tied to vcm05 through S_L and C_f shorted by S_G; S_G opens about 5 ms after the falling edge |
+| band | in, 1.8 V CMOS | reserved for the offset servo, which is not built yet; it reaches the control cell's inverters and nothing else |
+
+The host holds settle high for 10 ms after power-up and pulses it for about 2 ms after a stimulus or an artefact. While settle is high, vcm_ota (a class AB follower of the ladder's 0.5 V tap) charges both electrode capacitors through S_L, and the gain stage rests at vref06 as a follower. When settle falls, S_L opens at once and S_G about 5 ms later, so the output never leaves its rest level by more than S_G's release. S_L and S_G are NMOS switches in isolated p-wells whose bodies sit on vcm05 and vref06, so their junctions on the leads and the summing node have no bias (doc/notes/settle.md).
 
 ## Results
 

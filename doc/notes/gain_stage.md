@@ -4,9 +4,18 @@ The gain stage is an inverting capacitive-feedback amplifier. The INA output dri
 
 The capacitor unit is a cap_mim_m3_1 of 7 um x 7 um (about 103 fF with its perimeter). Every unit is its own instance, so each gets its own mismatch draw, and C_f sits at the centre of the C_in array.
 
-gain_ota is a two-stage Miller OTA. The pfet_01v8_lvt input pair (W/L = 40/2 each) runs at 1 uA a side in weak inversion, so its gm follows the bias current and f_lp tracks the constant-gm bias. The nfet_01v8 mirror load and the NMOS driver use L = 8 for an open-loop gain of about 83 dB. The driver carries 4 uA under an lvt current source, and C_c is 3.5 pF (two 29.5 um squares) for a GBW near 0.9 MHz. No nulling resistor is used, because the loop crosses over at 15 kHz and the right-half-plane zero gm2/C_c lies in the MHz range. The diode Mbias takes the 1 uA that the bias sinks from `ib`, and the tail (2 units) and the second-stage source (4 units) are mirrored from it.
+gain_ota is a two-stage Miller OTA. The pfet_01v8_lvt input pair (W/L = 40/2 each) runs at 1 uA a side in weak inversion, so its gm follows the bias current and f_lp tracks the constant-gm bias. The nfet_01v8 mirror load and the NMOS driver use L = 8 for an open-loop gain of about 83 dB. The driver carries 4 uA under an lvt current source, and C_c is about 3.2 pF (two 28 um squares) for a GBW near 0.9 MHz. RZ (res_high_po, W = 0.69 um, L = 53 um, 25 kOhm) sits in series with C_c. In normal operation the loop crosses over at 15 kHz and RZ changes nothing, but while S_G is closed the feedback factor is 1 and the loop crosses over near 0.7 MHz, where the right-half-plane zero of the bare Miller stage cost about 30 degrees. With RZ above 1/gm2 the zero moves into the left half-plane and adds phase instead. The diode Mbias takes the 1 uA that the bias sinks from `ib`, and the tail (2 units) and the second-stage source (4 units) are mirrored from it.
 
 fb_pseudo is four pfet_01v8 elements (W = 0.42 um, L = 1 um) in series. Each element has its gate and drain on one side and its source and n-well on the other, and the elements face each other in pairs so that the stack is symmetric. With the full 0.25 V swing across the stack, each element sees about 62 mV.
+
+gain_switch holds the fast-settle switch S_G across C_f. S_G is an nfet_01v8 of W/L = 0.84/0.15 from out to sum with its gate on release_hi. Beside it, on sum, sits a dummy of half its width (MSD, W/L = 0.42/0.15) with drain and source both on sum and its gate on release_lo, so the dummy's channel takes up the half of S_G's channel charge and overlap charge that S_G leaves on sum when it opens. Both sit in one isolated p-well with its body on vref06, so their junctions on sum are at zero bias and draw no current that the pseudo-resistors would have to carry. The p-well to deep n-well junction is DPW (diode_pw2nd_05v5, 36 um2 and 24 um of perimeter estimated) from vref06 to vdd, which loads vref06 only. S_G is on at 1.7 kOhm at tt and 2.9 kOhm at slow_cold, which puts the pole it makes with C_in near 10 MHz at worst, far beyond the follower loop's 0.7 MHz crossover.
+
+| Device | Size (W/L, um) | Reason |
+|---|---|---|
+| MSG (S_G) | 0.84/0.15 | least channel charge, 2.9 kOhm on at slow_cold |
+| MSD | 0.42/0.15 | half of S_G, cancels its charge on sum |
+| DPW | 36 um2, 24 um | p-well on vref06 to the deep n-well on vdd |
+| RZ | 0.69/53 | 25 kOhm nulling resistor |
 
 ## Ports
 
@@ -17,6 +26,7 @@ fb_pseudo is four pfet_01v8 elements (W = 0.42 um, L = 1 um) in series. Each ele
 | vref06 | reference, non-inverting input of gain_ota | same |
 | vdd, vss | supply | same |
 | ib | bias node, the bias sinks 1 uA | same |
+| release_hi, release_lo | S_G's gate and the dummy's gate, from control | same |
 | sum | | summing node (caps and fb_pseudo) |
 | ota_inn | | gate of the OTA's inverting input, the loop break |
 
@@ -24,25 +34,26 @@ gain_stage ties `ota_inn` to `sum` around one instance of gain_stage_open (`xsta
 
 ## Results
 
-Block testbench gain_block (50 kOhm and 330 fF source at vref06, 10 mVpp at 1 kHz, the real buffer with 5 pF as load, ideal 1 uA sinks) and gain_stab (Tian's double injection at the `sum`/`ota_inn` break, the same source and load), schematic with wire loads, gmin = 1e-15. These block runs were made with C_in at 50 units, before fb_pseudo had its vss port and inner wire loads, and were not repeated since. The channel figures in the README come from the current cell.
+Block testbenches, each made with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, schematic with wire loads, gmin = 1e-15, ideal 1 uA sinks on ib and vref06 = 0.6 V + 1 mV/K. gain_block drives `in` from a 50 kOhm and 330 fF source at vref06 with 10 mVpp at 1 kHz into the real buffer and 5 pF, with S_G open. gain_stab breaks the loop at `sum`/`ota_inn` with Tian's double injection, first with S_G open and then with it closed. gain_settle holds the stage at rest with S_G closed, drives the settle pin of the control block low at 0.1 ms (a pulse source with 10 ns edges through 100 Ohm), and compares out 50 us before and 200 us after release_hi falls.
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Gain at 1 kHz (V/V) | 49.53 | 49.52 | 49.52 |
-| Error against 50 (dB) | -0.082 | -0.085 | -0.085 |
-| f_hp (Hz) | 0.0068 | 0.00034 | 2.96 |
-| f_lp (kHz) | 15.0 | 14.4 | 15.7 |
-| Loop crossover (kHz) | 15.2 | 14.6 | 15.8 |
-| Phase margin (deg) | 91.1 | 91.2 | 90.9 |
-| THD at 0.5 Vpp (%) | 0.007 | 0.007 | 0.009 |
-| Supply current (uA) | 7.15 | 7.06 | 7.23 |
-| DC of sum / out (V) | 0.600 / 0.602 | 0.553 / 0.570 | 0.658 / 0.658 |
+| Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|
+| Gain at 1 kHz (V/V) | 52.68 | 52.66 | 52.66 | 52.67 | 52.59 |
+| Error against 53 (dB) | -0.053 | -0.056 | -0.056 | -0.054 | -0.067 |
+| f_hp (Hz) | 0.0069 | 0.00035 | 3.08 | 2.63 | 2.32 |
+| f_lp (kHz) | 14.1 | 13.6 | 14.6 | 13.0 | 11.6 |
+| THD at 0.5 Vpp (%) | 0.008 | 0.009 | 0.062 | 0.067 | 0.047 |
+| Supply current (uA) | 7.15 | 7.06 | 7.23 | 7.09 | 7.14 |
+| Phase margin, S_G open (deg) | 91.7 | 92.0 | 91.5 | 91.5 | 91.7 |
+| Loop crossover, S_G open (kHz) | 15.9 | 15.3 | 16.6 | 14.7 | 13.0 |
+| Phase margin, S_G closed (deg) | 77.9 | 83.2 | 71.9 | 73.4 | 78.6 |
+| Loop crossover, S_G closed (kHz) | 692 | 667 | 718 | 613 | 554 |
+| out step when S_G opens (mV) | 0.04 | 0.18 | -0.07 | 0.18 | -0.02 |
+| Release after the settle pin falls (ms) | 4.91 | 6.04 | 4.15 | 5.17 | 4.31 |
 
-In 30 mismatch samples at tt, f_lp spans 14.4 to 15.7 kHz, the gain at 1 kHz 49.48 to 49.60 V/V and the phase margin 91.0 to 91.1 deg.
+RZ lowers the block's f_lp by 0.7 % (13.74 to 13.65 kHz at slow_cold). A channel deck without the servo (bias, ina, lead_switch, gain stage with gain_switch, buffer and control, settle low) gives 60.07 dB and f_lp = 15.5 kHz at tt, 20.7 kHz at fast_hot, 16.3 kHz at ss_85c_1v6 and 12.5 kHz at ff_85c_1v6_rc_high. At slow_cold its operating point fails with lead_switch in place, and without lead_switch it gives 60.02 dB and f_lp = 11.8 kHz.
 
-The loop gain at 1 kHz is 23.6 dB at tt. Of the -0.08 dB error, about 0.06 dB is loop error (finite open-loop gain and the quadrature term) and the rest is the capacitance of the pseudo-resistor stack in parallel with C_f.
-
-The benches set vref06 to 0.6 V + 1 mV/K (0.553 V at -20 C, 0.658 V at 85 C), as the bias block makes it, because the buffer's headroom at the top of the swing depends on it.
+The loop gain at 1 kHz is 24.0 dB at tt. S_G adds 0.1 % to f_hp at fast_hot (3.075 to 3.079 Hz), through its leakage while it is open.
 
 ## Simulator settings
 
@@ -57,6 +68,12 @@ The supply current is 7.2 uA against a budget of 15 uA. The loop crosses over at
 fb_pseudo has a vss port beside a and b, which the plan's port list lacks, so that its three inner nodes carry their 10 fF wire loads to vss. With them the channel gain at tt rose by 0.03 dB and f_hp at fast_hot fell from 2.96 Hz to 2.79 Hz (channel ac bench at tt and fast_hot, schematic, run before the INA's first-stage loads were changed).
 
 ## Design failures
+
+With S_G closed and no nulling resistor, the loop kept only 58.7 degrees at tt and 56.1 degrees at fast_hot and ss_85c_1v6, because the right-half-plane zero gm2/C_c sat near the 0.7 MHz crossover. RZ of 10, 25 and 35 kOhm gave 66.7, 77.9 and 85.2 degrees at tt. 25 kOhm was kept, which leaves at least 71.9 degrees at every corner and costs 0.7 % of f_lp.
+
+Without the dummy, opening S_G moved out by 5.95 mV at tt, past the 4 mV share of the output window. The half-size dummy on release_lo brings the step below 0.2 mV at every corner.
+
+With gain_switch in place, the operating point of gain_block failed at slow_cold and the transient fallback left out at the rail, although no device of the switch carries current there. The summing node's DC rests on femtosiemens, so Newton's start decides. The block benches now set a nodeset of 0.6 V on sum and out, as benches/stab.sp does.
 
 Wire loads to a `vss` net inside fb_pseudo, which then had no `vss` port, made a floating node through which the stack's nodes were coupled, and the operating point put `out` at 1.14 V with 0.54 V across the stack. The cell now has a vss port, and the loads return to it.
 
