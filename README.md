@@ -31,30 +31,33 @@ The host holds settle high for 10 ms after power-up and pulses it for about 2 ms
 
 ## Results
 
-Last run: `signoff run signoff/kapcuffamp.toml -j 6` on this tree (SIGNOFF OPEN, 4 min 15 s with its three planted faults). Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`).
+Last run: `signoff run signoff/kapcuffamp.toml -j 7` on this tree with the settle circuits (6 min 15 s with its three planted faults, all caught). It ended SIGNOFF FAIL because step_settle_low was not yet listed in signoff/pending, where it now stands beside f_hp_gmin. Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, vcm_ota, control, lead_switch, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`, run before the settle circuits).
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|---|
 | Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.12 | 60.13 | 60.08 |
 | Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.11 | 60.13 | 60.08 |
 | High-pass corner (Hz) | at most 250 | 0.0064 | 0.00033 | 2.79 | 2.41 | 2.14 |
-| Low-pass corner (kHz) | at least 10 | 15.6 | 11.9 | 20.9 | 16.4 | 12.5 |
+| Low-pass corner (kHz) | at least 10 | 15.5 | 11.8 | 20.7 | 16.3 | 12.4 |
 | Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 at tt (stretch 4); project row at every corner | 3.68 | 3.57 | 3.78 | 3.97 | 4.17 |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 81.7 | | | | |
-| CMRR at 1 kHz, worst of 300 samples (dB), make mismatch | at least 58 (stretch 66) | 79.4 (median 91.2, sigma 8.0) | | | | |
-| PSRR at 1 kHz (dB) | at least 50 | 94.1 | 92.9 | 94.8 | 91.6 | 92.0 |
-| THD at 0.5 Vpp out (%) | at most 1 | 0.012 | 0.015 | 0.035 | 0.008 | 0.040 |
-| Supply current at 1.8 V (uA) | at most 180 | 78.2 | | | | |
-| Phase margin, INA (deg) | at least 55 | 70.2 | 75.4 | 62.8 | 66.5 | 72.9 |
-| Phase margin, gain stage (deg) | at least 55 | 91.2 | 91.3 | 91.2 | 91.3 | 91.4 |
+| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 84.2 | | | | |
+| PSRR at 1 kHz (dB) | at least 50 | 91.8 | 91.1 | 92.0 | 90.0 | 90.4 |
+| THD at 0.5 Vpp out (%) | at most 1 | 0.013 | 0.015 | 0.035 | 0.009 | 0.040 |
+| Supply current at 1.8 V (uA) | at most 180 | 84.3 | | | | |
+| Phase margin, INA (deg) | at least 55 | 70.2 | 75.4 | 62.8 | 66.6 | 73.0 |
+| Phase margin, gain stage (deg) | at least 55 | 91.7 | 91.7 | 91.7 | 91.8 | 91.9 |
+| Phase margin, gain stage with S_G closed (deg), project row | at least 55 | 79.0 | 80.4 | 76.4 | 77.4 | 81.3 |
 | Phase margin, buffer with 5 pF (deg) | at least 55 | 83.3 | 84.9 | 81.0 | 82.6 | 84.2 |
-| Phase margin, vref06 follower (deg) | at least 55 | 77.0 | 79.6 | 73.4 | 75.9 | 78.2 |
-| Bias start from a 10 us ramp (us) | at most 50 | 9.7 | 10.9 | 8.5 | 10.3 | 10.4 |
-| f_hp shift at ten times lower gmin (%) | at most 2 | 5.3 | not measured | 0.07 | 0.07 | 0.07 |
-| Model gain against transistors (dB) | at most 0.5 | 0.017 | 0.005 | 0.026 | 0.016 | 0.009 |
-| Model midband gain (dB), project row | 58 to 62 | 60.09 | 60.02 | 60.14 | 60.14 | 60.09 |
+| Phase margin, vref06 follower (deg) | at least 55 | 77.0 | 79.7 | 73.4 | 75.9 | 78.2 |
+| Phase margin, vcm05 follower, worse of idle and settle (deg), project row | at least 55 | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
+| Bias start from a 10 us ramp (us) | at most 50 | 9.5 | 10.6 | 8.4 | 10.1 | 10.2 |
+| Power-up from 0 V to out within 10 mV, settle high 10 ms (ms), project row | at most 20 | 0.011 | 0.013 | 0.010 | 0.012 | 0.013 |
+| 50 mV step with a 2 ms settle pulse, out back within 10 mV (ms), project row | at most 10 | 0.14 | 0.18 | not settled (12.5 mV at 15 ms) | 0.19 | 0.18 |
+| f_hp shift at ten times lower gmin (%) | at most 2 | 4.4 | not measured | 0.09 | 0.09 | 0.09 |
+| Model gain against transistors (dB) | at most 0.5 | 0.017 | 0.004 | 0.026 | 0.016 | 0.008 |
+| Model midband gain (dB), project row | 58 to 62 | 60.09 | 60.03 | 60.14 | 60.14 | 60.09 |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case, taken from doc/records/corners.md. Both stretch rows are met. f_hp_gmin is unmet at tt and not measured at slow_cold, where the operating point at gmin 1e-16 fails (doc/notes/gmin.md). The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case, taken from doc/records/corners.md. Both stretch rows are met. f_hp_gmin is unmet at tt and not measured at slow_cold, where the operating point at gmin 1e-16 fails (doc/notes/gmin.md). The power-up and step figures are short because S_G holds out at its rest level while settle is high and for about 5 ms after; the step row is unmet at fast_hot, where out drifts 12.5 mV below rest within 10 ms of S_G's release, a cause not yet found. The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
 
 The drawn INA core (doc/notes/layout.md) passes DRC, LVS and extraction in `signoff run signoff/ina.toml` (SIGNOFF PASS): 59,971 um2, 404.1 um by 148.4 um, 4,673 fF of extracted wiring, and a differential follower-loop margin of 84.3 to 87.6 degrees at the five corners on the extracted netlist.
 

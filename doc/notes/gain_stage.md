@@ -14,7 +14,7 @@ gain_switch holds the fast-settle switch S_G across C_f. S_G is an nfet_01v8 of 
 |---|---|---|
 | MSG (S_G) | 0.84/0.15 | least channel charge, 2.9 kOhm on at slow_cold |
 | MSD | 0.42/0.15 | half of S_G, cancels its charge on sum |
-| DPW | 36 um2, 24 um | p-well on vref06 to the deep n-well on vdd |
+| DPW | 36 um2, 24 um intended | p-well on vref06 to the deep n-well on vdd; typed in m2 and m, which the kit's model reads as um2 and um, so it simulates as no diode (signoff/pending) |
 | RZ | 0.69/53 | 25 kOhm nulling resistor |
 
 ## Ports

@@ -56,6 +56,22 @@ From benches/blocks/control_block.sp, made with `signoff sim benches/blocks/bloc
 
 The static current is mostly the 31 nA of the divider, which follows the bias current. The gain stage's output step when S_G opens is in doc/notes/gain_stage.md (below 0.2 mV at every corner), and the release delay measured there through the gain stage agrees with this table.
 
+## In the channel
+
+S_L is the leaf lead_switch: two nfet_01v8 of 4/0.5 from each lead to vcm05 in one isolated p-well whose body is vcm05, with the p-well to deep n-well junction (diode_pw2nd_05v5, an estimated 12 um x 9 um well) from vcm05 to vdd. It sits beside the drawn INA core, whose own lead_bias is still one pfet_01v8 per lead. The channel benches drive settle and band from pulse sources with 10 ns edges through 100 Ohm and print both leads against vcm05 and the summing node against vref06 at their operating point.
+
+`signoff run signoff/kapcuffamp.toml -j 7` (extracted INA core, the rest from schematics) gave these project rows. The power-up and step times are short because S_G holds out at its rest level from the first microseconds of settle.
+
+| Row | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|
+| powerup_low (ms) | 0.011 | 0.013 | 0.010 | 0.012 | 0.013 |
+| step_settle_low (ms) | 0.14 | 0.18 | not settled | 0.19 | 0.18 |
+| out against rest 15 ms after the step (mV) | 0.4 | 7.5 | -12.5 | -6.9 | -4.9 |
+| pm_vcm (deg) | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
+| pm_gain_settle (deg) | 79.0 | 80.4 | 76.4 | 77.4 | 81.3 |
+
+At fast_hot, out stays at its rest level until S_G opens (about 6.5 ms) and then drifts down by 12.5 mV over the next 9 ms while sum stays on vref06, so the charge on C_f changes after the release. The cause was not found in this run. The release step alone, measured on gain_settle with the gain stage at rest, is under 0.2 mV, which suggests that the drift comes from the step's history (the INA or the electrode networks after the overload) rather than from S_G's charge; no run has yet shown which. The row stays open in signoff/pending.
+
 ## Failures and fixes
 
 - With CD of 42 um x 42 um the delay was 4.48 ms at tt. 44 um x 44 um gives 4.90 ms and keeps every corner between 4.15 and 6.03 ms.
