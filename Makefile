@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := bias_core ref_ota vcm_ota control ina_ota ina_cascodes ina_mirror ina_res lead_bias lead_switch \
+CELLS := bias_core ref_ota vcm_ota control ina_ota ina_cascodes ina_mirror ina_res lead_bias \
          gain_ota gain_caps gain_switch fb_pseudo buffer_ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -12,7 +12,8 @@ set mirror   {3 8}     ;# MM1 MM2, 4 fingers each
 set mircas   {6 1}     ;# MM3 MM4, 12 fingers each
 set diodep   {1.2 6}   ;# MP0
 set dioden   {0.42 7}  ;# MN0 MN1
-set pseudo   {0.42 1}  ;# MLP MLN
+set pseudo   {0.42 1}  ;# MLP1 MLP2 MLN1 MLN2
+set settle   {4 0.5}   ;# MSP MSN
 set runit    20.5      ;# res_high_po_1p41 unit of R_G, R_F, R3, R4 and RZ
 set miller   27.5      ;# cap_mim_m3_1 unit side, CC1 to CC4
 
@@ -130,7 +131,8 @@ proc channel {names} {
     }
 }
 
-# guard ring on its centre line: p taps, or n taps in an n-well
+# guard ring on its centre line: p taps, or n taps in an n-well, or n taps
+# around a deep n-well that reaches the centre line
 proc ring {kind name x0 y0 x1 y1} {
     global tracks
     lassign [expr {$kind eq "p" ? "psd psc" : "nsd nsc"}] tap contact
@@ -142,13 +144,22 @@ proc ring {kind name x0 y0 x1 y1} {
         rect mcon [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
     }
     if {$kind eq "n"} {rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]}
+    if {$kind eq "deep"} {
+        # the n-well is only a frame, 0.6 out and 1.1 in, so the inside stays an isolated p-well
+        rect dnwell $x0 $y0 $x1 $y1
+        rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y0 + 1.1}]
+        rect nwell [expr {$x0 - 0.6}] [expr {$y1 - 1.1}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+        rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x0 + 1.1}] [expr {$y1 + 0.6}]
+        rect nwell [expr {$x1 - 1.1}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    }
     lappend tracks($name) [list $y0 $x0 $x1 m1] [list $y1 $x0 $x1 m1]
 }
 
-# tap bar across the span on li, joined to the ring at both ends
+# tap bar across the span on li, joined to the ring at both ends;
+# vcm05 rings are the isolated p-well of the lead switches
 proc tapbar {y} {
     global span ringnet
-    lassign [expr {$ringnet eq "vss" ? "psd psc" : "nsd nsc"}] tap contact
+    lassign [expr {$ringnet in {vss vcm05} ? "psd psc" : "nsd nsc"}] tap contact
     lassign $span x0 x1
     rect $tap $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     rect li $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
@@ -389,7 +400,7 @@ proc mim {x y top bottom} {
 # cascode bias, R_G with R_F and the lead bias on one p-tap ring, the mirror
 # on its own rings above them
 proc centre {x0 y0} {
-    global span ringnet ports prefix source diodep dioden pseudo mirror mircas
+    global span ringnet ports prefix source diodep dioden pseudo settle mirror mircas
     set prefix ""
     set ports {}
     set cx [expr {$x0 + 33}]
@@ -409,15 +420,27 @@ proc centre {x0 y0} {
     set bias [mosrow [expr {$x0 + 19}] [expr {$nwell + 1.5}] [list \
         [list pfet_01v8_lvt {*}$source {ib ib ib} {vcasn vdd ib vdd}] \
         [list pfet_01v8_lvt {*}$diodep vcasp {vdd vcasp}]]]
-    set span [list [expr {$x0 + 40}] [expr {$x0 + 63}]]
+    ring n vdd [expr {$x0 + 3}] $nwell [expr {$x0 + 35}] $bias
+
+    # lead elements, each anti-series pair in its own n-well on its middle node
+    foreach lead {lead_p lead_n} mid {mid_p mid_n} left {40 53} {
+        set span [list [expr {$x0 + $left}] [expr {$x0 + $left + 10}]]
+        set ringnet $mid
+        set top [mosrow [expr {$x0 + $left + 5}] [expr {$nwell + 1.5}] [list [list pfet_01v8 {*}$pseudo [list $lead vcm05] [list $lead $mid vcm05]]]]
+        ring n $mid {*}[lindex $span 0] $nwell [lindex $span 1] $top
+    }
+
+    # S_L pair in a p-well on vcm05 over a deep n-well on vdd, kept 4.5 um from
+    # every other n-well (nwell.7)
+    set deep [expr {$top + 5.2}]
+    set span [list [expr {$x0 + 42.5}] [expr {$x0 + 62}]]
     set ringnet vcm05
-    set lead [mosrow [expr {$x0 + 51.5}] [expr {$nwell + 1.5}] [list [list pfet_01v8 {*}$pseudo {vcm05 vcm05} {lead_p vcm05 lead_n}]]]
-    set y [expr {max($bias, $lead)}]
-    ring n vdd [expr {$x0 + 3}] $nwell [expr {$x0 + 35}] $y
-    ring n vcm05 [expr {$x0 + 40}] $nwell [expr {$x0 + 63}] $y
+    set y [mosrow [expr {$x0 + 52.25}] [expr {$deep + 3.5}] [list [list nfet_01v8 {*}$settle {settle_hi settle_hi} {lead_p vcm05 lead_n}]]]
+    ring p vcm05 {*}[lindex $span 0] [expr {$deep + 2}] [lindex $span 1] $y
+    ring deep vdd [expr {$x0 + 40.5}] $deep [expr {$x0 + 64}] [expr {$y + 2}]
 
     # mirror: MM1 and MM2 in two rows, MM3 and MM4 as ABBA units
-    set guard [expr {$y + 2}]
+    set guard [expr {max($bias + 2, $y + 5.5)}]
     set span [list [expr {$x0 + 6}] [expr {$x0 + 60}]]
     set ringnet vdd
     set units {A {copy_p a1} B {copy_p a2}}
@@ -452,7 +475,7 @@ if {[catch {
 
     set ports {}
     set prefix ""
-    set pins {vss vdd ib vcasn vcasp lead_p x_p fb_p copy_p vref06 vcm05 fb_n ina_out x_n lead_n}
+    set pins {vss vdd ib vcasn vcasp lead_p x_p fb_p copy_p vref06 vcm05 fb_n ina_out x_n lead_n settle_hi}
     set i 0
     foreach name $pins {
         lappend tracks($name) [list [expr {1 + $i * $pitch}] 0 $width channel]
@@ -498,10 +521,10 @@ if {[catch {
         strap $name $x
         set x [expr {$x + 1.2}]
     }
-    set x [expr {$xc + 42}]
-    foreach name {lead_p lead_n vcm05} {
-        strap $name $x
-        set x [expr {$x + 1.2}]
+
+    # straps of the lead bias, at the same place in each well
+    foreach name {lead_p vcm05 lead_n vcm05 settle_hi vdd} dx {47.4 48.6 60.4 61.6 50.9 52.1} {
+        strap $name [expr {$xc + $dx}]
     }
 
     channel $pins

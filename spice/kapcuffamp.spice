@@ -8,8 +8,7 @@
 + vcm05 vcm_inn ina_out sense
 xbias vdd vss vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl ref_inn vcm_inn bias_open
 xctl settle band vdd vss ib_ctl settle_hi settle_lo release_hi release_lo band_hi band_lo control
-xina inp inn ina_out vref06 vcm05 vdd vss ib_ina x_p fb_p x_n fb_n ina_open
-xsl inp inn settle_hi vcm05 vdd lead_switch
+xina inp inn ina_out vref06 vcm05 vdd vss ib_ina settle_hi x_p fb_p x_n fb_n ina_open
 xgain ina_out gain_out vref06 vdd vss ib_gain release_hi release_lo sum ota_inn gain_stage_open
 xbuf gain_out out vdd vss ib_buf buf_fb buffer_open
 

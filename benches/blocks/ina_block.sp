@@ -18,7 +18,7 @@ csp ap lead_p 100n
 rsn sn an 1k noisy=0
 csn an lead_n 100n
 
-xdut lead_p lead_n ina_out vref06 vcm05 vdd 0 ib ina
+xdut lead_p lead_n ina_out vref06 vcm05 vdd 0 ib 0 ina
 
 * gain stage input
 cin ina_out vg 5p

@@ -14,7 +14,7 @@ csp ap lead_p 100n
 rsn sn an 1k
 csn an lead_n 100n
 
-xdut lead_p lead_n ina_out vref06 vcm05 vdd 0 ib x_p fb_p x_n fb_n ina_open
+xdut lead_p lead_n ina_out vref06 vcm05 vdd 0 ib 0 x_p fb_p x_n fb_n ina_open
 
 * breaks at both inverting inputs, closed at dc
 vinjp fb_p x_p dc 0 ac 1

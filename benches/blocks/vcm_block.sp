@@ -14,8 +14,7 @@ cg vref06 0 1p
 
 * settle high: s_l ties each lead to vcm05
 vm_vcm vcm05 vcm05_leads 0
-xlead lead_p lead_n vcm05_leads lead_bias
-xsl lead_p lead_n vdd vcm05_leads vdd lead_switch
+xlead lead_p lead_n vdd vcm05_leads vdd 0 lead_bias
 cw_vcm05 vcm05 0 30f
 cw_lead_p lead_p 0 30f
 cw_lead_n lead_n 0 30f

@@ -18,8 +18,7 @@ cg vref06 0 1p
 
 * leads through s_l, electrodes to an ac ground
 vsettle settle_hi 0 dc {vdd}
-xlead lead_p lead_n vcm05 lead_bias
-xsl lead_p lead_n settle_hi vcm05 vdd lead_switch
+xlead lead_p lead_n settle_hi vcm05 vdd 0 lead_bias
 cw_vcm05 vcm05 0 30f
 cw_lead_p lead_p 0 30f
 cw_lead_n lead_n 0 30f

@@ -15,7 +15,7 @@ xbias vdd 0 vcm05 vref06 ib_ina_bias ib_gain_bias ib_buf_bias ib_servo ib_ctl bi
 vm_ina ib_ina ib_ina_bias dc 0
 vm_gain ib_gain ib_gain_bias dc 0
 vm_buf ib_buf ib_buf_bias dc 0
-xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina ina
+xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina 0 ina
 xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f

@@ -17,7 +17,7 @@ csp ep inp 100n
 rsn sn en 1k noisy=0
 csn en inn 100n
 
-xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina ina
+xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina 0 ina
 xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f

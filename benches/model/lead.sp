@@ -1,9 +1,9 @@
-model bench: one lead_bias element against the voltage across it
+model bench: one lead's lead_bias pair against the voltage across it
 .include circuit.spice
 
 vdd vdd 0 dc {vdd}
 vcm vcm05 0 dc 0
-xlead lead vcm05 vcm05 lead_bias
+xlead lead vcm05 0 vcm05 vdd 0 lead_bias
 vlead lead vcm05 dc 0
 
 .control

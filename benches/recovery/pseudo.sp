@@ -1,13 +1,13 @@
-kapcuffamp lead_bias element against voltage
+kapcuffamp lead_bias pair against voltage
 * lead_bias is a leaf of the drawn ina_open and no cell of the sign-off, so its schematic netlist is included
 .include build/netlist/lead_bias.spice
 vcm vcm05 0 0
 
-* signoff sets {vdd} for every deck; the element has no supply, so this source drives nothing
+* vdd reaches only the deep n-well port under S_L, which holds no device in the schematic
 vdd vdd 0 {vdd}
 
-* the element's four terminals are its only ones, so its vcm05 side may sit at 0 V
-xlead lead vcm05 vcm05 lead_bias
+* the p lead's pair with its S_L off; lead_n sits on vcm05, which may be at 0 V
+xlead lead vcm05 0 vcm05 vdd 0 lead_bias
 vlead lead vcm05 dc 0
 
 .save i(vlead)
