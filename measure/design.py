@@ -41,6 +41,10 @@ STAB_SOURCE = {
     "vcm_idle": "vinj_vcm",
     "vcm_settle": "vinj_vcm",
     "gain_settle": "vinj_sum",
+    "servo_edge": "vinj_servo",
+    "servo_fast": "vinj_servo",
+    "ina_dm_servo": "vinj_xp",
+    "ina_cm_servo": "vinj_xp",
 }
 
 # device groups of the noise bench on the schematic, first match wins
@@ -56,6 +60,7 @@ SCHEMATIC_GROUPS = [
     ("buffer", r"\.xbuf\."),
     ("bias", r"\.xbias\."),
     ("control", r"\.xctl\."),
+    ("servo", r"\.xservo\."),
 ]
 
 # The extracted ina_open is flat and its devices are numbered, so its groups go by

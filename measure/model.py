@@ -25,7 +25,7 @@ MODEL_OSDI = ROOT / "build" / "model" / "kapcuffamp.osdi"
 NOISE_BAND = (100.0, 10e3)
 MIDBAND = 1e3
 PARAMETERS = ("gain", "f_hp", "f_lp", "lp_order", "vn_white", "f_corner", "psrr_db", "vdd_nominal", "vout",
-              "v_high", "v_low", "v_lead", "lead_is", "lead_slope", "lead_g_reverse")
+              "v_high", "v_low", "v_lead", "lead_is", "lead_slope", "lead_g", "band", "f_hp_high")
 LEAD_ELEMENT = ROOT / "build" / "netlist" / "lead_bias.spice"
 LEAD_FIT_V = (0.05, 0.3)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
@@ -77,7 +77,7 @@ def circuit(header, netlist, values=None):
 
 
 def model_card(parameters):
-    body = " ".join(f"{name}={parameters[name]:.9g}" if name != "lp_order" else f"{name}={int(parameters[name])}"
+    body = " ".join(f"{name}={parameters[name]:.9g}" if name not in ("lp_order", "band") else f"{name}={int(parameters[name])}"
                     for name in PARAMETERS)
     return f".model kapcuffamp_model kapcuffamp {body}\n"
 
@@ -184,28 +184,32 @@ def integrated_rms(frequency, density, low=NOISE_BAND[0], high=NOISE_BAND[1]):
 
 
 def lead_fit(voltage, current, window=LEAD_FIT_V):
-    """(is, slope, g_reverse) of I = is (exp(V / slope) - 1) + g_reverse V for one lead_bias element.
+    """(is, slope, g) of I = is (exp(V / slope) - exp(-V / slope)) + g V for one lead's lead_bias pair.
 
-    The exponential is fitted where the element conducts forward, and g_reverse takes what the
-    reverse end of the sweep carries beyond -is.
+    The exponential is fitted where the pair conducts forward, and g takes what the sweep carries
+    within the window's lower edge of zero beyond the exponential.
     """
     voltage, current = np.asarray(voltage, float), np.asarray(current, float)
     forward = (voltage >= window[0]) & (voltage <= window[1])
     if np.count_nonzero(forward) < 3 or np.any(current[forward] <= 0):
-        raise MeasurementError("the lead element does not conduct forward in the fit window")
-    # the -1 of the exponential matters at the low end of the window, so the fit is repeated with it
-    saturation = 0.0
-    for _ in range(8):
-        slope_fit, intercept = np.polyfit(voltage[forward], np.log(current[forward] + saturation), 1)
-        if slope_fit <= 0:
-            raise MeasurementError("the lead element's forward current does not grow with voltage")
-        saturation = float(np.exp(intercept))
-    slope = 1 / slope_fit
-    reverse = int(np.argmin(voltage))
-    if voltage[reverse] >= 0:
+        raise MeasurementError("the lead pair does not conduct forward in the fit window")
+    if np.count_nonzero(voltage <= -window[0]) < 3:
         raise MeasurementError("the lead sweep has no reverse side")
-    beyond = current[reverse] + saturation * (1 - np.exp(voltage[reverse] / slope))
-    return saturation, float(slope), float(max(beyond / voltage[reverse], 0.0))
+    # the reverse exponential and the linear part matter at the low end of the window, so the
+    # exponential and the linear part near zero are fitted in turn
+    near = np.abs(voltage) <= window[0]
+    saturation, slope, linear = 0.0, np.inf, 0.0
+    for _ in range(40):
+        exponential = current[forward] - linear * voltage[forward] + saturation * np.exp(-voltage[forward] / slope)
+        if np.any(exponential <= 0):
+            raise MeasurementError("the lead pair's forward current is no exponential")
+        slope_fit, intercept = np.polyfit(voltage[forward], np.log(exponential), 1)
+        if slope_fit <= 0:
+            raise MeasurementError("the lead pair's forward current does not grow with voltage")
+        saturation, slope = float(np.exp(intercept)), float(1 / slope_fit)
+        left = current[near] - saturation * 2 * np.sinh(voltage[near] / slope)
+        linear = max(float(np.sum(left * voltage[near]) / np.sum(voltage[near] ** 2)), 0.0)
+    return saturation, slope, linear
 
 
 def swing_limits(sweeps, slope=0.5):
@@ -291,6 +295,12 @@ def block_runs(work, header, netlist):
                          "noise": noise, "signal_noise": on_grid(quiet_frequency, quiet_signal, noise_frequency)}
 
     parameters = channel_parameters(blocks, grid)
+
+    # band high: the servo's corner from the same cascade with the INA's band-high sweep
+    frequency, signal_high = sweep(ina, "signal_high.raw", "v(ina_out)", "v(sp)-v(sn)")
+    high = dict(blocks, ina=dict(blocks["ina"], signal=on_grid(frequency, signal_high, grid)))
+    parameters["f_hp_high"] = channel_parameters(high, grid)["f_hp"]
+    parameters["band"] = 0
     density = input_noise(noise_frequency, blocks)
     parameters["vn_white"], parameters["f_corner"] = noise_fit(noise_frequency, density)
     swing = plot(work / "buffer", "swing.raw")
@@ -301,7 +311,7 @@ def block_runs(work, header, netlist):
     # i(vlead) flows from the lead side through the source, so the element carries its negative
     run("lead.sp", work / "lead", "circuit.spice", f".include {header}\n.include {LEAD_ELEMENT}\n")
     sweep_plot = plot(work / "lead", "lead.raw")
-    parameters["lead_is"], parameters["lead_slope"], parameters["lead_g_reverse"] = lead_fit(
+    parameters["lead_is"], parameters["lead_slope"], parameters["lead_g"] = lead_fit(
         sweep_plot.scale.real, -np.asarray(sweep_plot["i(vlead)"]).real)
     parameters["vdd_nominal"] = float(os.environ["SIGNOFF_VDD"])
     return parameters, integrated_rms(noise_frequency, density)
@@ -341,6 +351,8 @@ def main():
     # .noise refers to vsp, which is half the lead difference
     model_density = (2 * np.asarray(noise["inoise_spectrum"]).real) ** 2
     model_tran = tran_gain(model)
+    run("model.sp", work / "model_high", "parameters.spice", f".include {header}\n" + model_card(parameters | {"band": 1}))
+    f_hp_high, _ = band_corners(*sweep(work / "model_high", "signal.raw", "v(out)", "v(sp)-v(sn)"))
     channel_tran = tran_gain(work / "channel")
 
     for name in PARAMETERS:
@@ -351,6 +363,7 @@ def main():
     emit("gain_error_db", abs(model_tran - channel_tran), 4)
     emit("gain_db", 20 * np.log10(midband))
     emit("f_hp_hz", f_hp)
+    emit("f_hp_high_hz", f_hp_high)
     emit("f_lp_hz", f_lp)
     emit("vn_in_uvrms", integrated_rms(noise.scale.real, model_density) * 1e6)
     emit("psrr_db", 20 * np.log10(midband / abs(value_at(frequency, supply, MIDBAND))))

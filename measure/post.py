@@ -254,6 +254,12 @@ def bench_stab_modes(folder):
     loaded = loop_margin(folder, "vcm_settle", "vcm05", "vcm_inn")
     emit("pm_vcm_deg", worst([idle, loaded]))
     emit("pm_gain_settle_deg", loop_margin(folder, "gain_settle", "sum", "ota_inn"))
+    band_edge = loop_margin(folder, "servo_edge", "ina_out", "sense")
+    fast = loop_margin(folder, "servo_fast", "ina_out", "sense")
+    emit("pm_servo_deg", worst([band_edge, fast]))
+    differential_mode = loop_margin(folder, "ina_dm_servo", "x_p", "fb_p")
+    common_mode = loop_margin(folder, "ina_cm_servo", "x_p", "fb_p")
+    emit("pm_ina_servo_deg", worst([differential_mode, common_mode]))
 
 
 def bench_startup(folder):

@@ -40,7 +40,7 @@ PAPER = ('"A Single-Chip and Low Power CMOS Amplifier for Neural Signal Detectio
 
 REQUIRED = ("gain", "f_hp", "f_lp", "lp_order", "vn_white", "f_corner", "psrr_db", "vdd_nominal", "vout",
             "v_high", "v_low")
-OPTIONAL = ("sharpness", "v_lead", "lead_is", "lead_slope", "lead_g_reverse")
+OPTIONAL = ("sharpness", "v_lead", "lead_is", "lead_slope", "lead_g")
 SETTINGS = ("seed", "span_s", "step_s", "mains_v", "mains_hz", "drift_v")
 CLASSES = ("small", "large")
 

@@ -33,6 +33,7 @@ STEPS_V = (50e-3,)
 def scaled_card(parameters, scale=SCALE):
     scaled = dict(parameters)
     scaled["f_hp"] = parameters["f_hp"] * scale
+    scaled["f_hp_high"] = parameters["f_hp_high"] * scale
     scaled["f_lp"] = parameters["f_lp"] * scale
     return model_card(scaled)
 

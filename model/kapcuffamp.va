@@ -8,6 +8,9 @@ module kapcuffamp(inp, inn, out, vdd, vss);
 
     parameter real gain = 1000 from (0:inf);
     parameter real f_hp = 1 from (0:inf);
+    // band high: the servo sets the high-pass corner
+    parameter integer band = 0 from [0:1];
+    parameter real f_hp_high = 160 from (0:inf);
     parameter real f_lp = 15e3 from (0:inf);
     parameter integer lp_order = 1 from [1:3];
     parameter real vn_white = 37e-9 from [0:inf);
@@ -18,26 +21,31 @@ module kapcuffamp(inp, inn, out, vdd, vss);
     parameter real v_high = 1.6;
     parameter real v_low = 0.2;
     parameter real sharpness = 8 from [2:inf);
-    // each lead's pseudo-resistor conducts forward above v_lead and leaks below it
+    // each lead's anti-series pair conducts alike on both sides of v_lead
     parameter real v_lead = 0.5;
     parameter real lead_is = 5e-16 from (0:inf);
     parameter real lead_slope = 0.033 from (0:inf);
-    parameter real lead_g_reverse = 0 from [0:inf);
+    parameter real lead_g = 0 from [0:inf);
 
     real tau_hp, tau_lp, supply_gain, band, room;
 
     analog begin
-        tau_hp = 1 / (2 * `M_PI * f_hp);
+        if (band == 1)
+            tau_hp = 1 / (2 * `M_PI * f_hp_high);
+        else
+            tau_hp = 1 / (2 * `M_PI * f_hp);
 
         // equal poles whose cascade falls 3 dB at f_lp
         tau_lp = sqrt(pow(2, 1.0 / lp_order) - 1) / (2 * `M_PI * f_lp);
         supply_gain = gain * pow(10, -psrr_db / 20);
 
         // lead bias
-        I(inp, vss) <+ lead_is * (limexp((V(inp, vss) - v_lead) / lead_slope) - 1)
-                       + lead_g_reverse * (V(inp, vss) - v_lead);
-        I(inn, vss) <+ lead_is * (limexp((V(inn, vss) - v_lead) / lead_slope) - 1)
-                       + lead_g_reverse * (V(inn, vss) - v_lead);
+        I(inp, vss) <+ lead_is * (limexp((V(inp, vss) - v_lead) / lead_slope)
+                                  - limexp((v_lead - V(inp, vss)) / lead_slope))
+                       + lead_g * (V(inp, vss) - v_lead);
+        I(inn, vss) <+ lead_is * (limexp((V(inn, vss) - v_lead) / lead_slope)
+                                  - limexp((v_lead - V(inn, vss)) / lead_slope))
+                       + lead_g * (V(inn, vss) - v_lead);
 
         // input-referred noise on the lead difference
         I(noisy) <+ V(noisy) - V(inp, inn);

@@ -3,12 +3,14 @@
 .include spice/ina.spice
 .include spice/gain_stage.spice
 .include spice/buffer.spice
+.include spice/servo.spice
 
 .subckt kapcuffamp_open inp inn out vdd vss settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn
 + vcm05 vcm_inn ina_out sense
 xbias vdd vss vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl ref_inn vcm_inn bias_open
 xctl settle band vdd vss ib_ctl settle_hi settle_lo release_hi release_lo band_hi band_lo control
 xina inp inn ina_out vref06 vcm05 vdd vss ib_ina settle_hi x_p fb_p x_n fb_n ina_open
+xservo sense vref06 x_p x_n vdd vss ib_servo settle_hi settle_lo band_hi band_lo servo_open
 xgain ina_out gain_out vref06 vdd vss ib_gain release_hi release_lo sum ota_inn gain_stage_open
 xbuf gain_out out vdd vss ib_buf buf_fb buffer_open
 
@@ -22,6 +24,7 @@ cw_ib_ina ib_ina vss 30f
 cw_ib_gain ib_gain vss 30f
 cw_ib_buf ib_buf vss 30f
 cw_ib_ctl ib_ctl vss 30f
+cw_ib_servo ib_servo vss 30f
 cw_settle_hi settle_hi vss 30f
 cw_settle_lo settle_lo vss 30f
 cw_release_hi release_hi vss 30f

@@ -7,7 +7,8 @@ from measure.records import tails_section
 
 PARAMETERS = {"gain": 1000.0, "f_hp": 0.01, "f_lp": 15e3, "lp_order": 1, "vn_white": 3e-8, "f_corner": 900.0,
               "psrr_db": 94.0, "vdd_nominal": 1.8, "vout": 0.6, "v_high": 1.7, "v_low": 0.1, "v_lead": 0.5,
-              "lead_is": 5e-16, "lead_slope": 0.033, "lead_g_reverse": 1e-15}
+              "lead_is": 5e-16, "lead_slope": 0.033, "lead_g": 1e-15,
+              "band": 0, "f_hp_high": 160.0}
 
 
 def test_scaled_card_moves_both_corners_by_the_scale():
