@@ -184,31 +184,32 @@ def integrated_rms(frequency, density, low=NOISE_BAND[0], high=NOISE_BAND[1]):
 
 
 def lead_fit(voltage, current, window=LEAD_FIT_V):
-    """(is, slope, g) of I = is (exp(V / slope) - exp(-V / slope)) + g V for one lead's lead_bias pair.
+    """(is, slope, g) of I = is (1 - exp(-V / slope)) + g V for one lead against vcm05.
 
-    The exponential is fitted where the pair conducts forward, and g takes what the sweep carries
-    within the window's lower edge of zero beyond the exponential.
+    The drain junction of S_L in its p-well on vcm05 outweighs the anti-series pair, so the lead
+    conducts forward below vcm05 and saturates at is above it. is is read on the plateau, the
+    slope from the forward side, and g takes what the plateau carries beyond the junction.
     """
     voltage, current = np.asarray(voltage, float), np.asarray(current, float)
-    forward = (voltage >= window[0]) & (voltage <= window[1])
-    if np.count_nonzero(forward) < 3 or np.any(current[forward] <= 0):
-        raise MeasurementError("the lead pair does not conduct forward in the fit window")
-    if np.count_nonzero(voltage <= -window[0]) < 3:
-        raise MeasurementError("the lead sweep has no reverse side")
-    # the reverse exponential and the linear part matter at the low end of the window, so the
-    # exponential and the linear part near zero are fitted in turn
-    near = np.abs(voltage) <= window[0]
-    saturation, slope, linear = 0.0, np.inf, 0.0
-    for _ in range(40):
-        exponential = current[forward] - linear * voltage[forward] + saturation * np.exp(-voltage[forward] / slope)
-        if np.any(exponential <= 0):
-            raise MeasurementError("the lead pair's forward current is no exponential")
-        slope_fit, intercept = np.polyfit(voltage[forward], np.log(exponential), 1)
-        if slope_fit <= 0:
-            raise MeasurementError("the lead pair's forward current does not grow with voltage")
-        saturation, slope = float(np.exp(intercept)), float(1 / slope_fit)
-        left = current[near] - saturation * 2 * np.sinh(voltage[near] / slope)
-        linear = max(float(np.sum(left * voltage[near]) / np.sum(voltage[near] ** 2)), 0.0)
+    plateau = (voltage >= window[0]) & (voltage <= window[1])
+    forward = (voltage <= -window[0]) & (voltage >= -window[1])
+    if np.count_nonzero(plateau) < 3 or np.count_nonzero(forward) < 3:
+        raise MeasurementError("the lead sweep does not span the fit window on both sides")
+    if np.any(current[plateau] <= 0) or np.any(current[forward] >= 0):
+        raise MeasurementError("the lead does not conduct forward below vcm05 and saturate above it")
+    saturation, linear = float(np.min(current[plateau])), 0.0
+    for _ in range(20):
+        excess = saturation + linear * voltage[forward] - current[forward]
+        if np.any(excess <= 0):
+            raise MeasurementError("the lead's forward current is no exponential")
+        slope_fit, _ = np.polyfit(voltage[forward], np.log(excess), 1)
+        if slope_fit >= 0:
+            raise MeasurementError("the lead's forward current does not grow below vcm05")
+        slope = float(-1 / slope_fit)
+        # is and g together by least squares on the plateau, where both are of the same size
+        basis = np.column_stack([1 - np.exp(-voltage[plateau] / slope), voltage[plateau]])
+        (saturation, linear), *_ = np.linalg.lstsq(basis, current[plateau], rcond=None)
+        saturation, linear = float(saturation), max(float(linear), 0.0)
     return saturation, slope, linear
 
 

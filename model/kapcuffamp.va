@@ -21,13 +21,13 @@ module kapcuffamp(inp, inn, out, vdd, vss);
     parameter real v_high = 1.6;
     parameter real v_low = 0.2;
     parameter real sharpness = 8 from [2:inf);
-    // each lead's anti-series pair conducts alike on both sides of v_lead
+    // each lead against v_lead: S_L's drain junction conducts below it and saturates above it
     parameter real v_lead = 0.5;
     parameter real lead_is = 5e-16 from (0:inf);
     parameter real lead_slope = 0.033 from (0:inf);
     parameter real lead_g = 0 from [0:inf);
 
-    real tau_hp, tau_lp, supply_gain, band, room;
+    real tau_hp, tau_lp, supply_gain, swing, room;
 
     analog begin
         if (band == 1)
@@ -40,11 +40,9 @@ module kapcuffamp(inp, inn, out, vdd, vss);
         supply_gain = gain * pow(10, -psrr_db / 20);
 
         // lead bias
-        I(inp, vss) <+ lead_is * (limexp((V(inp, vss) - v_lead) / lead_slope)
-                                  - limexp((v_lead - V(inp, vss)) / lead_slope))
+        I(inp, vss) <+ lead_is * (1 - limexp((v_lead - V(inp, vss)) / lead_slope))
                        + lead_g * (V(inp, vss) - v_lead);
-        I(inn, vss) <+ lead_is * (limexp((V(inn, vss) - v_lead) / lead_slope)
-                                  - limexp((v_lead - V(inn, vss)) / lead_slope))
+        I(inn, vss) <+ lead_is * (1 - limexp((v_lead - V(inn, vss)) / lead_slope))
                        + lead_g * (V(inn, vss) - v_lead);
 
         // input-referred noise on the lead difference
@@ -67,12 +65,12 @@ module kapcuffamp(inp, inn, out, vdd, vss);
             I(lp3) <+ V(lp3) - V(lp2);
 
         // output level, soft swing limit and supply feedthrough
-        band = gain * V(lp3);
-        if (band > 0)
+        swing = gain * V(lp3);
+        if (swing > 0)
             room = v_high - vout;
         else
             room = vout - v_low;
-        V(out, vss) <+ vout + band / pow(1 + pow(abs(band / room), sharpness), 1 / sharpness)
+        V(out, vss) <+ vout + swing / pow(1 + pow(abs(swing / room), sharpness), 1 / sharpness)
                        + supply_gain * (V(vdd, vss) - vdd_nominal);
     end
 endmodule

@@ -124,20 +124,20 @@ def test_parameter_file_lacking_a_key_fails(tmp_path):
         model.print_card(path)
 
 
-def test_lead_pair_is_read_back():
+def test_lead_is_read_back():
     voltage = np.linspace(-0.6, 0.6, 241)
-    current = 5e-16 * (np.exp(voltage / 0.033) - np.exp(-voltage / 0.033)) + 2e-14 * voltage
+    current = 2.5e-13 * (1 - np.exp(-voltage / 0.028)) + 2e-14 * voltage
     saturation, slope, linear = model.lead_fit(voltage, current)
-    assert saturation == pytest.approx(5e-16, rel=0.02)
-    assert slope == pytest.approx(0.033, rel=0.01)
+    assert saturation == pytest.approx(2.5e-13, rel=0.02)
+    assert slope == pytest.approx(0.028, rel=0.01)
     assert linear == pytest.approx(2e-14, rel=0.1)
 
 
-def test_lead_pair_twice_as_steep_reads_half_the_slope():
+def test_lead_twice_as_steep_reads_half_the_slope():
     voltage = np.linspace(-0.6, 0.6, 241)
-    current = 5e-16 * (np.exp(voltage / 0.0165) - np.exp(-voltage / 0.0165))
+    current = 2.5e-13 * (1 - np.exp(-voltage / 0.014))
     _, slope, linear = model.lead_fit(voltage, current)
-    assert slope == pytest.approx(0.0165, rel=0.01)
+    assert slope == pytest.approx(0.014, rel=0.01)
     assert linear == pytest.approx(0.0, abs=1e-16)
 
 

@@ -3,12 +3,15 @@ model bench: ina noise on ideal references, with its next stages as load
 
 vdd vdd 0 dc {vdd}
 
-* vref06 and vcm05 are ideal sources at their levels, because their noise reaches the leads in
-* common mode and the output through the ina and the gain stage in opposite phase; the bias
-* currents still come from the bias block, whose own references are left unloaded
-vref_quiet vref06 0 dc {vref06_dc}
-vcm_quiet vcm05 0 dc {vcm05_dc}
-xbias vdd 0 vcm05_unused vref06_unused ib_ina ib_gain ib_buf ib_servo ib_ctl bias
+* vref06 and vcm05 are held quiet by 1 F to ideal sources at their levels, because their noise
+* reaches the leads in common mode and the output through the ina and the gain stage in opposite
+* phase; the bias still sets them at DC, since with ideal sources there the operating point of the
+* anti-series lead pairs failed and fell back to a transient
+xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl bias
+vref_quiet vref06_ac 0 dc {vref06_dc}
+cref_quiet vref06 vref06_ac 1
+vcm_quiet vcm05_ac 0 dc {vcm05_dc}
+ccm_quiet vcm05 vcm05_ac 1
 
 vsp sp 0 dc 0 ac 0.5
 esn sn 0 sp 0 -1

@@ -14,9 +14,9 @@ model/kapcuffamp.va is the channel as an integrator simulates it: a lead differe
 | vout | output level | V |
 | v_high, v_low | output limits | V |
 | v_lead | DC level of the leads | V |
-| lead_is, lead_slope, lead_g | each lead's anti-series pair, I = lead_is (exp(V / lead_slope) - exp(-V / lead_slope)) + lead_g V with V the lead above v_lead | A, V, S |
+| lead_is, lead_slope, lead_g | each lead's path to v_lead, I = lead_is (1 - exp(-V / lead_slope)) + lead_g V with V the lead above v_lead | A, V, S |
 
-The high-pass is the input less its own first-order low-pass at f_hp. The output is gain times the band-passed difference, passed through a soft limit x / (1 + |x / room|^8)^(1/8), where room is v_high - vout above the level and vout - v_low below it, so that a 0.5 Vpp output is compressed by less than 0.1 %. Each input reaches v_lead through a pseudo-resistor of its own, fitted to a sweep of one lead's anti-series pair in lead_bias, which conducts alike on both sides of v_lead. With band = 1 the high-pass corner is f_hp_high, which the model bench takes from the INA's block run with the servo on, carried through the same cascade as f_hp. The model has no settle pin: S_L, S_G and the servo's fast mode are not in it. The model's output follows the lead difference alone: it has no limit at the INA's input range, and a common-mode move of the leads leaves it still.
+The high-pass is the input less its own first-order low-pass at f_hp. The output is gain times the band-passed difference, passed through a soft limit x / (1 + |x / room|^8)^(1/8), where room is v_high - vout above the level and vout - v_low below it, so that a 0.5 Vpp output is compressed by less than 0.1 %. Each input reaches v_lead through a path of its own, fitted to a sweep of one lead of lead_bias with S_L open. The drain junction of S_L, in its p-well on vcm05, carries more than the anti-series pair: the lead conducts forward like a diode when it falls below vcm05 and saturates at lead_is above it. At tt the fit follows the swept current within about 13 % from -0.3 V to +0.3 V, and it is a factor of three low at +0.6 V, where the pair starts to conduct. With band = 1 the high-pass corner is f_hp_high, which the model bench takes from the INA's block run with the servo on, carried through the same cascade as f_hp. The model has no settle pin: S_L, S_G and the servo's fast mode are not in it. The model's output follows the lead difference alone: it has no limit at the INA's input range, and a common-mode move of the leads leaves it still.
 
 ## Model bench
 
@@ -28,7 +28,7 @@ The model bench (bench model of signoff/kapcuffamp.toml, `python3 -m measure.mod
 | ina_noise.sp | as ina.sp, with vref06 and vcm05 as ideal sources at their levels | INA output noise |
 | gain.sp | a source at the INA output level, the buffer as load, and a copy on an ideal vref06 for the noise | ina_out and vdd to gain_out, gain stage output noise |
 | buffer.sp | a source at the gain stage output level, 5 pF | gain_out and vdd to out, output noise, follower sweep for v_high and v_low |
-| lead.sp | one lead's pair of lead_bias, S_L off, swept from -0.6 V to +0.6 V | lead_is and lead_slope from the forward side (0.05 V to 0.3 V), lead_g from what the sweep carries near zero beyond the exponentials |
+| lead.sp | one lead of lead_bias, S_L off, swept from -0.6 V to +0.6 V | lead_slope from the forward side (-0.3 V to -0.05 V), lead_is and lead_g from the plateau (0.05 V to 0.3 V) |
 
 The channel response is the product of the three block responses, and the supply response is the sum of each block's own supply response carried through the blocks after it. Both are exact for a linear channel, because each block run holds its input still while vdd moves. Noise is different: the noise of vref06 reaches the output through R_F and the INA, and through the gain stage's non-inverting input, in opposite phase, and cancels in the channel. Block runs would count it twice as power, so the noise runs use ideal references, and the bias noise is left out of the model. The input-referred noise of the block runs agrees with the channel's noise bench within 0.1 % (3.684 uVrms against 3.683 at tt). vn_white and f_corner are a least-squares fit of the input-referred density from 100 Hz to 10 kHz, and lp_order is the pole count whose response two octaves above f_lp lies closest to the cascade.
 
