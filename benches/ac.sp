@@ -11,7 +11,7 @@ ac dec 20 1e-4 10meg
 write ac.raw v(out) v(sp) v(sn) v(xdut.vref06)
 
 * ten times below the gmin of the project's spice options
-option gmin=1e-16
+option gmin=1e-15
 ac dec 20 1e-4 10meg
 write ac_gmin.raw v(out) v(sp) v(sn)
 .endc

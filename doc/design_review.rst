@@ -96,22 +96,22 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - A switch junction on a lead or on the summing node outleaks the lead elements. An NMOS S_L on the substrate is reversed by 0.5 V and leaks 3.4 fA at 27 C and 1.5 pA at 85 C, against about 1.1 fA and 0.5 pA through the anti-series pair near zero bias, so each lead settles near 0.1 V and every row fails. An NMOS S_G on the substrate does the same to the summing node.
      - serious
      - S_L sits in an isolated p-well with its body on vcm05 and S_G with its dummy in one with its body on vref06, so their junctions on the lead and the summing node are at zero bias. Each p-well's junction to the deep n-well is in the schematic.
-     - Every channel bench prints both leads against vcm05 and the summing node against vref06 at its operating point (lead_p_vcm05_mv, lead_n_vcm05_mv, sum_vref06_mv) at every sign-off corner, and the powerup and step_settle benches print the leads against vcm05 at the end of the run. S_L is the schematic leaf lead_switch beside the drawn core until the core is redrawn with it (signoff/pending). Band high is not built, so no run covers it yet.
+     - Every channel bench prints both leads against vcm05 and the summing node against vref06 at its operating point (lead_p_vcm05_mv, lead_n_vcm05_mv, sum_vref06_mv) at every sign-off corner, and the powerup, step_settle and step_free benches print the leads against vcm05 at the end of the run, in both band settings through the band-high rows. S_L and its isolated p-well are drawn in the INA core, which signoff/ina.toml signs off alone.
    * - 9
      - A class A vcm05 follower on a 6 uA budget sources 4.7 uA at slow_cold, so both 100 nF electrode capacitors reach only about 0.24 V when S_L opens 10 ms after power-up, and the leads then return through the lead elements for years.
      - serious
      - vcm_ota has a class AB output that sources at least 25 uA at slow_cold. Its loop is measured with the electrodes on vcm05 through S_L.
-     - The row powerup_low and the row pm_vcm (the worse of idle and with the electrodes on vcm05 through S_L) at every sign-off corner. powerup in band high waits for the servo (signoff/pending).
+     - The rows powerup_low and powerup_high and the row pm_vcm (the worse of idle and with the electrodes on vcm05 through S_L) at every sign-off corner.
    * - 10
      - The settle release spends the 10 mV output window twice. At fast_hot in band high, S_G's release may use 10 mV while the servo, switched back at the same instant, moves ina_out by I_leak/g_m1, which the gain stage turns into about 9 mV at out. A band change without settle moves out by about 0.3 V.
      - serious
      - The window is split 4 mV and 4 mV. S_G opens after a delay made in the control cell, so out rests while the servo finishes. g_m1 is at least 25 nS. The band pin changes only while settle is high, which the datasheet gives as the host's sequence.
-     - The rows step_settle_low and powerup_low at every sign-off corner; step_settle_low is unmet at fast_hot and stands in signoff/pending. The servo's half of the window and the band-high rows wait for the servo (signoff/pending).
+     - The rows step_settle_low, step_settle_high, powerup_low, powerup_high and step_free_high at every sign-off corner, and pm_servo for the servo's loop at the band edge and in its fast mode. Whatever of these is unmet stands in signoff/pending with its figure.
    * - 11
      - The integrator's own noise was missing from the budget. e_n1 of a 5 nS integrator reaches the lead difference as e_n1 f_hp/(20 f) and adds 2.3 uVrms at tt and 3.5 to 4.9 uVrms at fast_hot.
      - moderate
      - g_m1 is at least 25 nS with g_m2 near 20 uS and C_int near 50 pF, and the integrator is a line of the noise budget.
-     - Not covered yet: the servo is not built, and its noise rows in band high stand in signoff/pending.
+     - The noise bench prints the servo's share (share_servo_uvrms), and the rows noise_high and noise_stretch_high judge the channel's input noise in band high at tt.
    * - 12
      - The gain OTA loses its margin while S_G is closed: with C_f shorted the feedback factor is 1 and the right-half-plane zero of the Miller stage leaves about 47 degrees at tt.
      - moderate

@@ -66,13 +66,16 @@ SCHEMATIC = "schematic"
 MODEL = "model"
 
 DIAGRAM = """\
-            vcm05                                   vref06 ----------+-------------+
-              |                                       |              |             |
- inp --1k--100n--+-[lead_bias]-- ota_p -- x_p --+     R_F            |        gain_ota (+)
-                                                R_G   |              |             |
- inn --1k--100n--+-[lead_bias]-- ota_n -- x_n --+  ina_mirror -- ina_out --C_in-- sum --(-) gain_ota -- gain_out -- buffer -- out (5 pF)
-   (electrode networks in the benches)                                  +----C_f, fb_pseudo-------+
- bias: constant-gm core, start-up, vcm05, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA"""
+            vcm05                                        vref06 -------+--------------+
+              |                                            |           |              |
+ inp --1k--100n--+-[lead_bias, S_L]-- ota_p -- x_p --+     R_F         |         gain_ota (+)
+                                                     R_G   |           |              |
+ inn --1k--100n--+-[lead_bias, S_L]-- ota_n -- x_n --+  ina_mirror -- ina_out --C_in-- sum --(-) gain_ota -- gain_out -- buffer -- out (5 pF)
+   (electrode networks in the benches)         |     |                 |              +----C_f, fb_pseudo, S_G-----+
+                                               servo_out <-- servo_int +   offset servo, band high only
+ S_L: inp and inn to vcm05 while settle is high; S_G: sum to gain_out until about 5 ms after settle falls
+ bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA, ib_servo 1 uA
+ control: inverters for settle and band, and the release delay of S_G"""
 
 
 class DatasheetError(Exception):
@@ -205,6 +208,15 @@ def worst_case(row, values):
         return None
     corner, value = min(values.items(), key=lambda item: (row.margin(item[1]), item[0]))
     return corner, value, row.margin(value)
+
+
+def worst_text(result):
+    """A row's worst figure with its corner, or what kept it from being measured."""
+    worst = worst_case(result.row, result.values)
+    if worst is None:
+        return "not measured"
+    corner, value, _ = worst
+    return f"{number(value)} {result.row.unit} at {corner}"
 
 
 def spec_verdicts(report, path):
@@ -760,7 +772,9 @@ def write(inputs, root, images):
         f"resistors. A capacitive-feedback gain stage (C_in of {inputs.units['c_in']} units over C_f of "
         f"{inputs.units['c_f']}, -{gain_stage:g} V/V) blocks the INA offset and sets both band corners, and a "
         "unity-gain buffer drives the load at vref06. A constant-gm bias with start-up feeds every block and "
-        "makes vcm05 and vref06.")
+        "makes vcm05 and vref06. In band high an offset servo integrates ina_out against vref06 and feeds a "
+        "correction current into x_p and x_n, which sets the high-pass corner and widens the DC input range; in "
+        "band low it is off. A settle pin ties both leads to vcm05 and shorts C_f for a power-up or an artefact.")
     out("")
     out("```")
     out(DIAGRAM)
@@ -781,7 +795,16 @@ def write(inputs, root, images):
                        f"+/-{swing:.2f} V of swing into {inputs.fixture['c_load'] * 1e12:g} pF"],
         ["vdd", "supply", f"{min(supply):.1f} V to {max(supply):.1f} V"],
         ["vss", "ground", ""],
+        ["settle", "in, 1.8 V CMOS", "high: both leads tied to vcm05 through S_L, C_f shorted by S_G and the servo "
+                                     "fast; S_G opens about 5 ms after the falling edge"],
+        ["band", "in, 1.8 V CMOS", "high: the offset servo sets the high-pass corner and widens the DC input "
+                                   "range; low: the servo is off"],
     ])
+    out("")
+    out("The host holds settle high for 10 ms after power-up, pulses it for about 2 ms after a stimulus or an "
+        "artefact, and holds it high around any change of band, because the servo moves ina_out by the INA "
+        "offset when it turns on or off. Both pins drive the switches through inverters inside the channel, and "
+        "nothing in the channel is clocked.")
     out("")
 
     # operating conditions
@@ -1255,6 +1278,28 @@ def write_changes(lines, inputs, channel_run, corners):
          f"The channel draws {number(current.values['tt'])} uA at tt against a limit of {current.row.maximum:g} uA, "
          f"and {number(idd[highest])} uA at {highest}, the highest of the sign-off corners ({channel_run}, tran "
          "bench)."),
+        ("Settle pin",
+         "A power-up or an artefact leaves the electrode capacitors and C_f charged, and through the "
+         "pseudo-resistors alone the channel took seconds to years to recover. S_L ties both leads to vcm05, a "
+         "class AB vcm_ota charges the electrodes, and S_G shorts C_f until about 5 ms after settle falls.",
+         "A host pin and its sequence. The output holds its rest level, and carries no signal, while settle is high "
+         f"and for about 5 ms after. The worst powerup_low is {worst_text(result_of(inputs, 'powerup_low'))} and "
+         f"the worst step_settle_low {worst_text(result_of(inputs, 'step_settle_low'))} ({channel_run})."),
+        ("Offset servo and band pin",
+         "With band high a Gm-C integrator on ina_out and a transconductor into x_p and x_n set a band edge "
+         "between 100 and 250 Hz, so mains and electrode drift no longer pass at the full gain, and widen the DC "
+         "input range.",
+         f"The supply current at tt rises from {number(current.values['tt'])} uA to "
+         f"{number(result_of(inputs, 'supply_current_high').values['tt'])} uA and the input noise from "
+         f"{number(result_of(inputs, 'noise').values['tt'], 3)} to "
+         f"{number(result_of(inputs, 'noise_high').values['tt'], 3)} uVrms in band high ({channel_run}). The "
+         "integrating capacitor takes about 28,000 um2 (schematic estimate, not drawn)."),
+        ("Anti-series lead elements with S_L in an isolated p-well",
+         "One pseudo-resistor element per lead conducted only while its lead was above vcm05, and an NMOS switch "
+         "on the substrate would have pulled the leads by its junction leakage.",
+         "Each lead's DC path is now set by the drain junction of S_L at zero bias, and the two floating n-wells "
+         "of each pair leak into the substrate by an amount that no model carries. The drawn INA core grows to "
+         f"{inputs.ina_report['figures']['ina_open.area_um2']:,.0f} um2 (`signoff run signoff/ina.toml`)."),
     ]
     lines += table(["Change", "Why", "What it costs"], [list(change) for change in changes])
     out("")

@@ -16,7 +16,7 @@ vlead lead vcm05 dc 0
 dc vlead -0.6 0.6 1m
 write lead.raw i(vlead)
 
-* ngspice puts gmin across the junction, so the sweep is repeated ten and a hundred times lower
+* ngspice puts gmin across the junction, so the sweep is repeated at gmin 1e-16 and 1e-17
 option gmin=1e-16
 dc vlead -0.6 0.6 1m
 write lead_gmin_1e-16.raw i(vlead)

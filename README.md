@@ -1,18 +1,19 @@
 # kapcuffamp
 
-kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the difference between the two leads across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-53 V/V, 53 C_in units over one C_f unit) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference.
+kapcuffamp is a 60 dB recording channel for nerve cuff electrodes on SKY130 (sky130A, 1.8 V devices). It passes 250 Hz to 10 kHz, works from 1.6 V to 2.0 V and from -20 C to 85 C, and has no trim. MOS-bipolar pseudo-resistors bias both leads at 0.5 V. A DC-coupled current-mode instrumentation amplifier (INA, -20 V/V) forces the difference between the two leads across R_G with one two-stage Miller OTA per lead and subtracts the two OTA currents into R_F through cascoded mirrors, so its common-mode rejection rests on matched mirrors rather than matched resistors. A capacitive-feedback gain stage (-53 V/V, 53 C_in units over one C_f unit) blocks the INA offset and sets both band corners, and a unity-gain buffer drives 5 pF at 0.6 V. A constant-gm bias with start-up feeds every block and makes the 0.5 V lead level and the 0.6 V reference. In band high an offset servo integrates ina_out against vref06 and feeds a correction current into x_p and x_n, which sets the high-pass corner between 100 and 250 Hz and widens the DC input range; in band low it is off and the channel is the specification's architecture.
 
 The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al., "A Single-Chip and Low Power CMOS Amplifier for Neural Signal Detection", Chinese Journal of Semiconductors 27(8), 2006, section 3, from 0.6 um and 2.5 V to the kit's 1.8 V devices.
 
 ```
-            vcm05                                   vref06 ----------+-------------+
-              |                                       |              |             |
- inp --1k--100n--+-[lead_bias]-- ota_p -- x_p --+     R_F            |        gain_ota (+)
-                                                R_G   |              |             |
- inn --1k--100n--+-[lead_bias]-- ota_n -- x_n --+  ina_mirror -- ina_out --C_in-- sum --(-) gain_ota -- gain_out -- buffer -- out (5 pF)
-   (electrode networks in the benches)                                  +----C_f, fb_pseudo-------+
- S_L (lead_switch): inp and inn to vcm05 while settle is high; S_G (gain_switch): sum to gain_out until about 5 ms after settle falls
- bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA
+            vcm05                                        vref06 -------+--------------+
+              |                                            |           |              |
+ inp --1k--100n--+-[lead_bias, S_L]-- ota_p -- x_p --+     R_F         |         gain_ota (+)
+                                                     R_G   |           |              |
+ inn --1k--100n--+-[lead_bias, S_L]-- ota_n -- x_n --+  ina_mirror -- ina_out --C_in-- sum --(-) gain_ota -- gain_out -- buffer -- out (5 pF)
+   (electrode networks in the benches)         |     |                 |              +----C_f, fb_pseudo, S_G-----+
+                                               servo_out <-- servo_int +   offset servo, band high only
+ S_L: inp and inn to vcm05 while settle is high; S_G: sum to gain_out until about 5 ms after settle falls
+ bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA, ib_servo 1 uA
  control: inverters for settle and band, and the release delay of S_G
 ```
 
@@ -25,9 +26,9 @@ The INA carries the current-mode instrumentation amplifier of Wang Yufeng et al.
 | vdd | supply | 1.6 V to 2.0 V |
 | vss | ground | |
 | settle | in, 1.8 V CMOS | high: both leads tied to vcm05 through S_L and C_f shorted by S_G; S_G opens about 5 ms after the falling edge |
-| band | in, 1.8 V CMOS | reserved for the offset servo, which is not built yet; it reaches the control cell's inverters and nothing else |
+| band | in, 1.8 V CMOS | high: the offset servo sets f_hp between 100 and 250 Hz and widens the DC input range; low: the servo is off and f_hp lies in the millihertz; change it only while settle is high |
 
-The host holds settle high for 10 ms after power-up and pulses it for about 2 ms after a stimulus or an artefact. While settle is high, vcm_ota (a class AB follower of the ladder's 0.5 V tap) charges both electrode capacitors through S_L, and the gain stage rests at vref06 as a follower. When settle falls, S_L opens at once and S_G about 5 ms later, so the output never leaves its rest level by more than S_G's release. S_L and S_G are NMOS switches in isolated p-wells whose bodies sit on vcm05 and vref06, so their junctions on the leads and the summing node have no bias (doc/notes/settle.md).
+The host holds settle high for 10 ms after power-up, pulses it for about 2 ms after a stimulus or an artefact, and holds it high around any change of band. While settle is high, vcm_ota (a class AB follower of the ladder's 0.5 V tap) charges both electrode capacitors through S_L, and the gain stage rests at vref06 as a follower. When settle falls, S_L opens at once and S_G about 5 ms later, so the output never leaves its rest level by more than S_G's release. S_L and S_G are NMOS switches in isolated p-wells whose bodies sit on vcm05 and vref06, so their junctions on the leads and the summing node have no bias (doc/notes/settle.md). In band high the servo runs about 30 times faster while settle is high, with a corner near 5 kHz, so it nulls the lead offset within the pulse (doc/notes/servo.md). Each lead reaches vcm05 through two MOS-bipolar elements in anti-series, in floating n-wells of their own, so a lead returns to vcm05 from either side.
 
 ## Results
 
