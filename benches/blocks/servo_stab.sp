@@ -1,14 +1,16 @@
 servo stability: servo loop at sense, and the ina follower loops with the servo on, by double injection
 
+.include spice/bias.spice
 .include spice/ina.spice
 .include spice/servo.spice
 
 vdd vdd 0 {vdd}
-vcm vcm05 0 0.5
-vref vref06 0 0.6
-iib ib 0 2u
-.param ibs = 1u
-iis ib_servo 0 {ibs}
+
+* the core feeds the ina and the servo, as in the channel
+xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl bias
+xd_gain ib_gain ib_gain vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd_buf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd_ctl ib_ctl ib_ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
 vband_hi band_hi 0 {vdd}
 vband_lo band_lo 0 0
@@ -22,7 +24,7 @@ csp ap lead_p 100n
 rsn sn an 1k
 csn an lead_n 100n
 
-xina lead_p lead_n ina_out vref06 vcm05 vdd 0 ib 0 x_p fb_p x_n fb_n ina_open
+xina lead_p lead_n ina_out vref06 vcm05 vdd 0 ib_ina 0 x_p fb_p x_n fb_n ina_open
 xservo sense vref06 x_p x_n vdd 0 ib_servo settle_hi settle_lo band_hi band_lo servo_open
 
 * breaks at the servo input and at both ina inverting inputs, all closed at dc
