@@ -21,15 +21,19 @@ vsettle_hi settle_hi 0 0
 vsettle_lo settle_lo 0 {vdd}
 
 * one source drives both leads in opposite phase, so .noise refers to it
-vmid mid 0 0.5
+emid mid 0 vcm05 0 1
 vsp sp mid dc 0 ac 0.5
 esn sn mid sp mid -1
 
-* electrode networks, noiseless so that only the ina and the servo are counted
+* electrode networks, noiseless so that only the ina and the servo are counted; the leads take
+* their dc through 10 gohm across each capacitor, because at slow_cold the lead elements alone
+* leave the operating point to the transient fallback
 rsp sp ap 1k noisy=0
 csp ap lead_p 100n
+rdp ap lead_p 10g noisy=0
 rsn sn an 1k noisy=0
 csn an lead_n 100n
+rdn an lead_n 10g noisy=0
 
 xina lead_p lead_n ina_out vref06 vcm05 vdd 0 ib_ina 0 ina
 

@@ -17,12 +17,15 @@ vband_lo band_lo 0 0
 vsettle_hi settle_hi 0 0
 vsettle_lo settle_lo 0 {vdd}
 
-vsp sp 0 0.5
-vsn sn 0 0.5
+* electrodes, with 10 gohm across each capacitor for a defined lead level at dc
+esp sp 0 vcm05 0 1
+esn sn 0 vcm05 0 1
 rsp sp ap 1k
 csp ap lead_p 100n
+rdp ap lead_p 10g
 rsn sn an 1k
 csn an lead_n 100n
+rdn an lead_n 10g
 
 xina lead_p lead_n ina_out vref06 vcm05 vdd 0 ib_ina 0 x_p fb_p x_n fb_n ina_open
 xservo sense vref06 x_p x_n vdd 0 ib_servo settle_hi settle_lo band_hi band_lo servo_open
