@@ -118,7 +118,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l66 lab=mid}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=tf}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MF6 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {replica level, int common mode settles near vref06} 340 450 0 0 0.15 0.15 {}
+T {replica level from servo_out, int common mode settles near the lead level} 340 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 470 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l70 lab=mid_ref}
 C {lab_pin.sym} 320 530 0 0 {name=l71 lab=tf}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=vfb}
 C {lab_pin.sym} 1220 530 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CI1 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {c_int, 35 units of 1.53 pf, floating between the outputs} 1540 450 0 0 0.15 0.15 {}
+T {c_int, 52 units of 1.53 pf, floating between the outputs} 1540 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1500 470 0 0 {name=l85 lab=int_p}
 C {lab_pin.sym} 1500 530 0 0 {name=l86 lab=int_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=CI2 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -247,6 +247,57 @@ C {lab_pin.sym} 1800 1530 0 0 {name=l152 lab=int_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=CI35 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 1470 0 0 {name=l153 lab=int_p}
 C {lab_pin.sym} 2100 1530 0 0 {name=l154 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2500 0 0 {name=CI36 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 2470 0 0 {name=l203 lab=int_n}
+C {lab_pin.sym} 0 2530 0 0 {name=l204 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2500 0 0 {name=CI37 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 2470 0 0 {name=l205 lab=int_p}
+C {lab_pin.sym} 300 2530 0 0 {name=l206 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2500 0 0 {name=CI38 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 2470 0 0 {name=l207 lab=int_n}
+C {lab_pin.sym} 600 2530 0 0 {name=l208 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2500 0 0 {name=CI39 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 2470 0 0 {name=l209 lab=int_p}
+C {lab_pin.sym} 900 2530 0 0 {name=l210 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2500 0 0 {name=CI40 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 2470 0 0 {name=l211 lab=int_n}
+C {lab_pin.sym} 1200 2530 0 0 {name=l212 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2500 0 0 {name=CI41 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 2470 0 0 {name=l213 lab=int_p}
+C {lab_pin.sym} 1500 2530 0 0 {name=l214 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2500 0 0 {name=CI42 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 2470 0 0 {name=l215 lab=int_n}
+C {lab_pin.sym} 1800 2530 0 0 {name=l216 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2500 0 0 {name=CI43 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 2470 0 0 {name=l217 lab=int_p}
+C {lab_pin.sym} 2100 2530 0 0 {name=l218 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2750 0 0 {name=CI44 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 2720 0 0 {name=l219 lab=int_n}
+C {lab_pin.sym} 0 2780 0 0 {name=l220 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2750 0 0 {name=CI45 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 2720 0 0 {name=l221 lab=int_p}
+C {lab_pin.sym} 300 2780 0 0 {name=l222 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2750 0 0 {name=CI46 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 2720 0 0 {name=l223 lab=int_n}
+C {lab_pin.sym} 600 2780 0 0 {name=l224 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2750 0 0 {name=CI47 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 2720 0 0 {name=l225 lab=int_p}
+C {lab_pin.sym} 900 2780 0 0 {name=l226 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2750 0 0 {name=CI48 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 2720 0 0 {name=l227 lab=int_n}
+C {lab_pin.sym} 1200 2780 0 0 {name=l228 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2750 0 0 {name=CI49 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 2720 0 0 {name=l229 lab=int_p}
+C {lab_pin.sym} 1500 2780 0 0 {name=l230 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2750 0 0 {name=CI50 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 2720 0 0 {name=l231 lab=int_n}
+C {lab_pin.sym} 1800 2780 0 0 {name=l232 lab=int_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2750 0 0 {name=CI51 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 2720 0 0 {name=l233 lab=int_p}
+C {lab_pin.sym} 2100 2780 0 0 {name=l234 lab=int_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3000 0 0 {name=CI52 W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 2970 0 0 {name=l235 lab=int_n}
+C {lab_pin.sym} 0 3030 0 0 {name=l236 lab=int_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1750 0 0 {name=CCP W=27.5 L=27.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {common-mode cap, dominant pole of the cmfb loop} 40 1700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1720 0 0 {name=l155 lab=int_p}

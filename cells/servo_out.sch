@@ -11,15 +11,14 @@ C {iopin.sym} -600 -320 0 0 {name=p4 lab=x_n}
 C {opin.sym} -600 -300 0 0 {name=p5 lab=mid}
 C {opin.sym} -600 -280 0 0 {name=p6 lab=mid_ref}
 C {iopin.sym} -600 -260 0 0 {name=p7 lab=ib_int}
-C {ipin.sym} -600 -240 0 0 {name=p8 lab=vref06}
 C {iopin.sym} -600 -220 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -200 0 0 {name=p10 lab=vss}
 C {iopin.sym} -600 -180 0 0 {name=p11 lab=ib}
 C {ipin.sym} -600 -160 0 0 {name=p12 lab=settle_hi}
 C {ipin.sym} -600 -140 0 0 {name=p13 lab=band_hi}
 C {ipin.sym} -600 -120 0 0 {name=p14 lab=band_lo}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSW L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes ib in band high} 40 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSW L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {passes ib in band high, long so that it leaks little in band low} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=band_lo}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ib}
@@ -36,20 +35,20 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MTP L=8 W=208 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {13 ua tail, 26 units, 1660 um2 for flicker} 940 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MTP L=8 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16 ua tail, 32 units, 12 ua at slow_cold for i_s} 940 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=s_p}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTN L=8 W=208 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTN L=8 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {matched to MTP} 1240 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=s_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RD1 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-T {r_d = r_f, ten r_g units, tap at mid} 1540 -50 0 0 0.15 0.15 {}
+T {r_d 30 k, six r_g units, tap at mid, keeps i_s r_d inside 1.6 v} 1540 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=s_p}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=rd1}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=vss}
@@ -59,55 +58,51 @@ C {lab_pin.sym} 1800 30 0 0 {name=l25 lab=rd2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RD3 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=rd2}
-C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=rd3}
+C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=mid}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RD4 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 220 0 0 {name=l30 lab=rd3}
+C {lab_pin.sym} 0 220 0 0 {name=l30 lab=mid}
 C {lab_pin.sym} 0 280 0 0 {name=l31 lab=rd4}
 C {lab_pin.sym} -20 250 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=RD5 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 0 0 {name=l33 lab=rd4}
-C {lab_pin.sym} 300 280 0 0 {name=l34 lab=mid}
+C {lab_pin.sym} 300 280 0 0 {name=l34 lab=rd5}
 C {lab_pin.sym} 280 250 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=RD6 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 0 {name=l36 lab=mid}
-C {lab_pin.sym} 600 280 0 0 {name=l37 lab=rd6}
+C {lab_pin.sym} 600 220 0 0 {name=l36 lab=rd5}
+C {lab_pin.sym} 600 280 0 0 {name=l37 lab=s_n}
 C {lab_pin.sym} 580 250 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=RD7 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 220 0 0 {name=l39 lab=rd6}
-C {lab_pin.sym} 900 280 0 0 {name=l40 lab=rd7}
-C {lab_pin.sym} 880 250 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=RD8 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 220 0 0 {name=l42 lab=rd7}
-C {lab_pin.sym} 1200 280 0 0 {name=l43 lab=rd8}
-C {lab_pin.sym} 1180 250 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 250 0 0 {name=RD9 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 220 0 0 {name=l45 lab=rd8}
-C {lab_pin.sym} 1500 280 0 0 {name=l46 lab=rd9}
-C {lab_pin.sym} 1480 250 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 250 0 0 {name=RD10 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 220 0 0 {name=l48 lab=rd9}
-C {lab_pin.sym} 1800 280 0 0 {name=l49 lab=s_n}
-C {lab_pin.sym} 1780 250 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MP1 L=2 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {own well on its source, so g_m2 is 1/r_d and not kappa/r_d} 2140 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MP1 L=4 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {own well on its source for g_m2 near 1/r_d, l of 4 for flicker} 2140 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 220 0 0 {name=l51 lab=s_p}
 C {lab_pin.sym} 2080 250 0 0 {name=l52 lab=int_p}
 C {lab_pin.sym} 2120 280 0 0 {name=l53 lab=dp}
 C {lab_pin.sym} 2120 250 0 0 {name=l54 lab=s_p}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MP2 L=2 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MP2 L=4 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {matched to MP1} 40 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 470 0 0 {name=l55 lab=s_n}
 C {lab_pin.sym} -20 500 0 0 {name=l56 lab=int_n}
 C {lab_pin.sym} 20 530 0 0 {name=l57 lab=dn}
 C {lab_pin.sym} 20 500 0 0 {name=l58 lab=s_n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MC1 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {small, its drain sits on x_p} 340 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MSP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds s_p at vss in band low, so no tail leakage reaches x_p} 940 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 220 0 0 {name=l409 lab=s_p}
+C {lab_pin.sym} 880 250 0 0 {name=l410 lab=band_lo}
+C {lab_pin.sym} 920 280 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 920 250 0 0 {name=l412 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MSN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MSP} 1240 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 220 0 0 {name=l413 lab=s_n}
+C {lab_pin.sym} 1180 250 0 0 {name=l414 lab=band_lo}
+C {lab_pin.sym} 1220 280 0 0 {name=l415 lab=vss}
+C {lab_pin.sym} 1220 250 0 0 {name=l416 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MC1 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gate at vss, a switch when hot and a cascode when cold} 340 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 470 0 0 {name=l59 lab=dp}
 C {lab_pin.sym} 280 500 0 0 {name=l60 lab=vcp}
 C {lab_pin.sym} 320 530 0 0 {name=l61 lab=x_p}
 C {lab_pin.sym} 320 500 0 0 {name=l62 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MC2 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MC2 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {matched to MC1} 640 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 470 0 0 {name=l63 lab=dn}
 C {lab_pin.sym} 580 500 0 0 {name=l64 lab=vcp}
@@ -125,24 +120,24 @@ C {lab_pin.sym} 1220 470 0 0 {name=l71 lab=x_n}
 C {lab_pin.sym} 1180 500 0 0 {name=l72 lab=vcn}
 C {lab_pin.sym} 1220 530 0 0 {name=l73 lab=ns_n}
 C {lab_pin.sym} 1220 500 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MS1 L=8 W=208 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {13 ua sink, 1660 um2 for flicker} 1540 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MS1 L=8 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 ua sink, 2050 um2 for flicker} 1540 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 470 0 0 {name=l75 lab=ns_p}
 C {lab_pin.sym} 1480 500 0 0 {name=l76 lab=vbn}
 C {lab_pin.sym} 1520 530 0 0 {name=l77 lab=rs_p}
 C {lab_pin.sym} 1520 500 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MS2 L=8 W=208 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MS2 L=8 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matched to MS1} 1840 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 470 0 0 {name=l79 lab=ns_n}
 C {lab_pin.sym} 1780 500 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1820 530 0 0 {name=l81 lab=rs_n}
 C {lab_pin.sym} 1820 500 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 500 0 0 {name=RS1 W=0.69 L=15.4 model=res_high_po spiceprefix=X mult=1}
-T {0.1 v drop, sinks 0.25 ua under the tails} 2140 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 500 0 0 {name=RS1 W=0.69 L=18.94 model=res_high_po spiceprefix=X mult=1}
+T {0.15 v drop for noise, sinks 0.25 ua under the tails} 2140 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 470 0 0 {name=l83 lab=rs_p}
 C {lab_pin.sym} 2100 530 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 2080 500 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RS2 W=0.69 L=15.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RS2 W=0.69 L=18.94 model=res_high_po spiceprefix=X mult=1}
 T {matched to RS1} 40 700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 720 0 0 {name=l86 lab=rs_n}
 C {lab_pin.sym} 0 780 0 0 {name=l87 lab=vss}
@@ -159,8 +154,8 @@ C {lab_pin.sym} 620 720 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 580 750 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 620 780 0 0 {name=l95 lab=rsd}
 C {lab_pin.sym} 620 750 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 750 0 0 {name=RSD W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
-T {about 26 x RS} 940 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 750 0 0 {name=RSD W=0.69 L=630 model=res_high_po spiceprefix=X mult=1}
+T {about 32 x RS} 940 700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 720 0 0 {name=l97 lab=rsd}
 C {lab_pin.sym} 900 780 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 880 750 0 0 {name=l99 lab=vss}
@@ -176,8 +171,8 @@ C {lab_pin.sym} 1520 720 0 0 {name=l104 lab=vcn}
 C {lab_pin.sym} 1480 750 0 0 {name=l105 lab=vcn}
 C {lab_pin.sym} 1520 780 0 0 {name=l106 lab=cb}
 C {lab_pin.sym} 1520 750 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 750 0 0 {name=RCB W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-T {sink drain near 0.2 v} 1840 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 750 0 0 {name=RCB W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {sink drain near 0.29 v} 1840 700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 720 0 0 {name=l108 lab=cb}
 C {lab_pin.sym} 1800 780 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1780 750 0 0 {name=l110 lab=vss}
@@ -421,8 +416,8 @@ C {lab_pin.sym} 1520 2220 0 0 {name=l295 lab=im}
 C {lab_pin.sym} 1480 2250 0 0 {name=l296 lab=vnu}
 C {lab_pin.sym} 1520 2280 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 1520 2250 0 0 {name=l298 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2250 0 0 {name=MNF L=16 W=47 nf=47 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {47 more fingers, corner near 5 khz} 1840 2200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2250 0 0 {name=MNF L=16 W=67 nf=67 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {67 more fingers, fast corner above 3.5 khz} 1840 2200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 2220 0 0 {name=l299 lab=im}
 C {lab_pin.sym} 1780 2250 0 0 {name=l300 lab=vnu}
 C {lab_pin.sym} 1820 2280 0 0 {name=l301 lab=fs}
@@ -439,10 +434,10 @@ C {lab_pin.sym} 20 2470 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} -20 2500 0 0 {name=l308 lab=vbp}
 C {lab_pin.sym} 20 2530 0 0 {name=l309 lab=mid_ref}
 C {lab_pin.sym} 20 2500 0 0 {name=l310 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2500 0 0 {name=MRP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {one pair finger at the same density} 340 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2500 0 0 {name=MRP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {half a replica finger on x_p, so mid follows the lead level and not vref06} 340 2450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 2470 0 0 {name=l311 lab=mid_ref}
-C {lab_pin.sym} 280 2500 0 0 {name=l312 lab=vref06}
+C {lab_pin.sym} 280 2500 0 0 {name=l312 lab=x_p}
 C {lab_pin.sym} 320 2530 0 0 {name=l313 lab=rd}
 C {lab_pin.sym} 320 2500 0 0 {name=l314 lab=mid_ref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2500 0 0 {name=MRC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -451,18 +446,18 @@ C {lab_pin.sym} 620 2470 0 0 {name=l315 lab=rd}
 C {lab_pin.sym} 580 2500 0 0 {name=l316 lab=vcp}
 C {lab_pin.sym} 620 2530 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 620 2500 0 0 {name=l318 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2500 0 0 {name=MR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {one eighth of the cascode density, dp about 0.1 v over vref06} 940 2450 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2470 0 0 {name=l319 lab=vref06}
-C {lab_pin.sym} 880 2500 0 0 {name=l320 lab=vcp}
-C {lab_pin.sym} 920 2530 0 0 {name=l321 lab=vcp}
-C {lab_pin.sym} 920 2500 0 0 {name=l322 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MNR L=16 W=18 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.41 ua from vref06} 1240 2450 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2470 0 0 {name=l323 lab=vcp}
-C {lab_pin.sym} 1180 2500 0 0 {name=l324 lab=vnu}
-C {lab_pin.sym} 1220 2530 0 0 {name=l325 lab=vss}
-C {lab_pin.sym} 1220 2500 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2500 0 0 {name=MRN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {other half on x_n} 940 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2470 0 0 {name=l401 lab=mid_ref}
+C {lab_pin.sym} 880 2500 0 0 {name=l402 lab=x_n}
+C {lab_pin.sym} 920 2530 0 0 {name=l403 lab=rd}
+C {lab_pin.sym} 920 2500 0 0 {name=l404 lab=mid_ref}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MCN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode gates at vss in band high} 1240 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2470 0 0 {name=l405 lab=vcp}
+C {lab_pin.sym} 1180 2500 0 0 {name=l406 lab=band_hi}
+C {lab_pin.sym} 1220 2530 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 1220 2500 0 0 {name=l408 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=MOFF1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {pulls vbn down in band low} 1540 2450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 2470 0 0 {name=l327 lab=vbn}
@@ -556,21 +551,9 @@ C {lab_pin.sym} 1500 3280 0 0 {name=l386 lab=vss}
 C {capa.sym} 1800 3250 0 0 {name=Cw_rd2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 3220 0 0 {name=l387 lab=rd2}
 C {lab_pin.sym} 1800 3280 0 0 {name=l388 lab=vss}
-C {capa.sym} 2100 3250 0 0 {name=Cw_rd3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 3220 0 0 {name=l389 lab=rd3}
-C {lab_pin.sym} 2100 3280 0 0 {name=l390 lab=vss}
 C {capa.sym} 0 3500 0 0 {name=Cw_rd4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 3470 0 0 {name=l391 lab=rd4}
 C {lab_pin.sym} 0 3530 0 0 {name=l392 lab=vss}
-C {capa.sym} 300 3500 0 0 {name=Cw_rd6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 3470 0 0 {name=l393 lab=rd6}
-C {lab_pin.sym} 300 3530 0 0 {name=l394 lab=vss}
-C {capa.sym} 600 3500 0 0 {name=Cw_rd7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 3470 0 0 {name=l395 lab=rd7}
-C {lab_pin.sym} 600 3530 0 0 {name=l396 lab=vss}
-C {capa.sym} 900 3500 0 0 {name=Cw_rd8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 3470 0 0 {name=l397 lab=rd8}
-C {lab_pin.sym} 900 3530 0 0 {name=l398 lab=vss}
-C {capa.sym} 1200 3500 0 0 {name=Cw_rd9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 3470 0 0 {name=l399 lab=rd9}
-C {lab_pin.sym} 1200 3530 0 0 {name=l400 lab=vss}
+C {capa.sym} 300 3500 0 0 {name=Cw_rd5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 3470 0 0 {name=l417 lab=rd5}
+C {lab_pin.sym} 300 3530 0 0 {name=l418 lab=vss}

@@ -33,25 +33,22 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ib_int dir=inout}
 T {ib_int} -75 54 0 0 0.12 0.12 {}
 L 4 100 -60 80 -60 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=vref06 dir=in}
-T {vref06} 75 -66 0 1 0.12 0.12 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=vdd dir=inout}
+T {vdd} 75 -66 0 1 0.12 0.12 {}
 L 4 100 -40 80 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=vdd dir=inout}
-T {vdd} 75 -46 0 1 0.12 0.12 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vss dir=inout}
+T {vss} 75 -46 0 1 0.12 0.12 {}
 L 4 100 -20 80 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=vss dir=inout}
-T {vss} 75 -26 0 1 0.12 0.12 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=ib dir=inout}
+T {ib} 75 -26 0 1 0.12 0.12 {}
 L 4 100 0 80 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=ib dir=inout}
-T {ib} 75 -6 0 1 0.12 0.12 {}
+B 5 97.5 -2.5 102.5 2.5 {name=settle_hi dir=in}
+T {settle_hi} 75 -6 0 1 0.12 0.12 {}
 L 4 100 20 80 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=settle_hi dir=in}
-T {settle_hi} 75 14 0 1 0.12 0.12 {}
+B 5 97.5 17.5 102.5 22.5 {name=band_hi dir=in}
+T {band_hi} 75 14 0 1 0.12 0.12 {}
 L 4 100 40 80 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=band_hi dir=in}
-T {band_hi} 75 34 0 1 0.12 0.12 {}
-L 4 100 60 80 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=band_lo dir=in}
-T {band_lo} 75 54 0 1 0.12 0.12 {}
+B 5 97.5 37.5 102.5 42.5 {name=band_lo dir=in}
+T {band_lo} 75 34 0 1 0.12 0.12 {}
 T {@symname} -40 -100 0 0 0.2 0.2 {}
 T {@name} -40 85 0 0 0.2 0.2 {}

@@ -128,5 +128,31 @@ let tdb = db(t)
 let tph = 180 + 180/pi*cph(t)
 meas ac servo_fast_ugf_hz when tdb=0 fall=1
 meas ac servo_fast_pm_deg find tph when tdb=0 fall=1
+
+* ina common-mode loop in band low, with the servo's switches and cascodes on x_p and x_n
+alter vsettle_hi dc = 0
+alter vsettle_lo dc = $vdd_v
+alter vband_hi dc = 0
+alter vband_lo dc = $vdd_v
+op
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+ac dec 20 10 1g
+let va = v(x_p)
+let vb = v(fb_p)
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 10 1g
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+let iy = -i(vinjp)
+let tv = -ac9.va/ac9.vb
+let ti = (1 - iy)/iy
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180 + 180/pi*cph(t)
+meas ac servo_ina_cm_pm_lo_deg find tph when tdb=0 fall=1
 .endc
 .end
