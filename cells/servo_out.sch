@@ -155,7 +155,7 @@ C {lab_pin.sym} 580 750 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 620 780 0 0 {name=l95 lab=rsd}
 C {lab_pin.sym} 620 750 0 0 {name=l96 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 750 0 0 {name=RSD W=0.69 L=630 model=res_high_po spiceprefix=X mult=1}
-T {about 32 x RS} 940 700 0 0 0.15 0.15 {}
+T {about 33 x RS} 940 700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 720 0 0 {name=l97 lab=rsd}
 C {lab_pin.sym} 900 780 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 880 750 0 0 {name=l99 lab=vss}

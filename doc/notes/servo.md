@@ -4,35 +4,45 @@ In band high the servo closes a loop around the INA. servo_int integrates ina_ou
 
     f_hp = R_F g_m1 g_m2 / (pi C_int)
 
-g_m1 is the integrator's transconductance (differential current into C_int over ina_out - vref06), g_m2 the transconductance of servo_out, and C_int the floating capacitor. In band low every bias of the servo is held off and ina_out sees the first-phase INA alone. With settle high the integrator current rises 48 times and the corner moves near 5 kHz.
+g_m1 is the integrator's transconductance (differential current into C_int over ina_out - vref06), g_m2 the transconductance of servo_out, and C_int the floating capacitor. In band low every bias of the servo is held off and ina_out sees the first-phase INA alone. With settle high the integrator's master current rises 68 times and the corner moves to 3.8 to 7.0 kHz.
 
 ## Integrator
 
-A pfet_01v8_lvt pair (MI1, MI2, 8/8, n-well on vdd) compares sense with vref06 and drives int_n and int_p. The capacitor C_int (35 units of cap_mim_m3_1, 53.5 pF) floats between the two outputs. With the capacitor floating, each output node carries half the pair's differential current, so g_m1 is half the gm of one pair device, and the input noise is 4nkT/g_m1, half the power of a single-ended integrator of the same g_m1. Each output node swings half of the differential voltage, which is what lets servo_out reach 10 uA with the gate swing the integrator can deliver.
+A pfet_01v8_lvt pair (MI1, MI2, 8/8, n-well on vdd) compares sense with vref06 and drives int_n and int_p. The capacitor C_int (52 units of cap_mim_m3_1, 79.5 pF) floats between the two outputs. With the capacitor floating, each output node carries half the pair's differential current, so g_m1 is half the gm of one pair device, and the input noise is 4nkT/g_m1, half the power of a single-ended integrator of the same g_m1. Each output node swings half of the differential voltage, which is what lets servo_out reach its full current with the gate swing the integrator can deliver.
 
-The pair tail is 6.9 nA at tt, which gives g_m1 of about 38 nS. The master current is one 23 nA unit from servo_out, 1/44 of ib, and the chain MDI, MT2, MFD, MTX, MPT, MTI sets the tail from it, so g_m1 follows the constant-gm core (1/R_S) and f_hp follows 1/(R C). The tail is taken from the gate line of the loads (vnb) and not from the PMOS diode, so that the tail and the loads fall together when the master current drops at the end of settle. MTX has a cascode (MTXC over MFDC), because a drain voltage 1.1 V above that of MFD made the ratio 12 % high.
+The pair tail is 6.9 nA at tt, which gives g_m1 of 38.6 nS (29.9 nS at slow_cold). The master current is one 23 nA unit from servo_out, 1/44 of ib, and the chain MDI, MT2, MFD, MTX, MPT, MTI sets the tail from it, so g_m1 follows the constant-gm core (1/R_S) and f_hp follows 1/(R C). The tail is taken from the gate line of the loads (vnb) and not from the PMOS diode, so that the tail and the loads fall together when the master current drops at the end of settle. MTX has a cascode (MTXC over MFDC), because a drain voltage 1.1 V above that of MFD made the ratio 12 % high.
 
-The loads are split. MI3 and MI4 (320 um2 each, for flicker) take 0.4 of the tail each from vnb. MI5 and MI6 take the remaining 0.1 each from the common-mode loop. That loop senses mid, the centre tap of servo_out's degeneration, which sits at the mean of the two pair sources and is linear in the pair currents, and compares it with mid_ref, the source of a replica pair device whose gate is on vref06. The integrator outputs therefore settle near vref06 at every corner. The loop has one 1.5 pF unit from each output to vss (CCP, CCN) as its dominant pole, and its margin is 84 to 89 degrees in both modes at the five sign-off corners (loop broken at vfb in an own deck).
+The pair stays at 8/8 although a wider pair would compress less in the fast mode. The integrator output that rises when ina_out falls is the drain of MI1, which is then in triode with ti following it, so that output can never rise above vref06 + V_SG of MI2. At ff_85c_1v6_rc_high this is about 0.83 V, and it is what turns MP2 off at the positive limit of the correction. A wider pair lowers V_SG and the ceiling with it.
+
+The loads are split. MI3 and MI4 (320 um2 each) take 0.4 of the tail each from vnb. MI5 and MI6 take the remaining 0.1 each from the common-mode loop. That loop senses mid, the centre tap of servo_out's degeneration, which sits at the mean of the two pair sources and is linear in the pair currents, and compares it with mid_ref. mid_ref is the common source of two half-size replicas of a pair finger whose gates sit on x_p and x_n, so mid lies one V_SG of the pair above the lead level and the integrator outputs settle near the lead level (0.42 to 0.51 V). The loop has one 1.5 pF unit from each output to vss (CCP, CCN) as its dominant pole. Broken at the gates of MI5 and MI6 in an own deck, its margin is 91 to 94 degrees in band-edge mode and 82 to 110 degrees in the fast mode at the five sign-off corners.
+
+At the integrator's 6.9 nA every device is in weak inversion, and the loads carry as much current as the pair, so the loads give more noise than the pair (table in the results). Only a larger g_m1 with a larger C_int, or a lower f_hp, reduces it.
 
 ## Transconductor
 
-MP1 and MP2 (pfet_01v8_lvt, 52/2) are source followers on split 13 uA tails (MTP, MTN) with R_D between their sources. R_D is ten R_G units (50 kOhm, equal to R_F), with mid at the fifth. Each pair device sits in its own n-well tied to its source, because with the wells on vdd the body effect cut g_m2 to kappa/R_D. g_m2 is 1/(R_D + 2/g_mp), 15.4 uS at tt.
+MP1 and MP2 (pfet_01v8_lvt, 52/4) are source followers on split 16 uA tails (MTP, MTN, 32 units of 8/8) with R_D between their sources. R_D is six R_G units (30 kOhm) with mid at the third. Each pair device sits in its own n-well tied to its source, because with the wells on vdd the body effect cut g_m2 to kappa/R_D. g_m2 is 1/(R_D + 2/g_mp), 21.6 uS at tt with g_mp of 0.125 mS. L = 4 doubles the pair's area against L = 2 for its flicker noise.
 
-The pair drains reach x_p and x_n through small pfet_01v8_lvt cascodes (MC1, MC2, 8/0.5). Their gate vcp comes from a diode-connected device (MR) hanging from vref06, which puts vcp at 0.04 V at tt and at vss at slow_cold, so the pair drains sit at V_SG of the cascodes, 0.77 V at tt and at the hot corners and 0.85 V at slow_cold. The standing current leaves x_p and x_n through 13 uA sinks (MS1, MS2, 208/8) degenerated by about 0.1 V (RS1, RS2) under nfet_01v8 cascodes (MC3, MC4). The sink cascode level vcn comes from MCB on RCB. The correction saturates when one pair device is off, at i_s = I_tail.
+R_D sets the voltage span between the two sources, i_s R_D, and at 1.6 V the tail, that span, the pair's V_SD and the cascode must all fit between vdd and x_p. With 50 kOhm (57 kOhm at high R) the span for 10 uA alone was 0.57 V. With 30 kOhm (34 kOhm at high R) it is 0.34 V, and g_m2 rises by 1.4 times, which C_int takes up.
 
-RS1 and RS2 are cut so that the sinks carry about 0.24 uA less than the tails, and the servo sources about 0.24 uA into each of x_p and x_n. Each INA driver and its copy carry that much more than I_B, and the two copies cancel at ina_out. The drivers' gm rises a little, and the INA's common-mode loop gains margin from it. Every 1 uA that the servo takes out of the x nodes costs about 13 degrees at fast_hot, and every 0.25 uA that it puts in gives back about 5.
+The pair drains reach x_p and x_n through pfet_01v8_lvt devices (MC1, MC2, 32/0.5) whose gate vcp is held at vss by MCN in band high. At the hot corners their V_SG exceeds the drop to x_p and they act as switches (dp 37 mV above x_p at ff_85c_1v6_rc_high). At slow_cold they are cascodes with 0.32 V across them. A common-mode step on x_p and x_n moves both pair sources together against the tails, so the pair converts little of it into a differential current even where MC1 and MC2 are switches. In band low vcp goes to vdd and they isolate the pair from the x nodes.
 
-The 1 uA at ib enters through MSW into the diode MD, and the tails, the sink bias, the cascode levels, mid_ref and the integrator's master current are all copies of it. The 22:1 mirror that makes the 23 nA unit (MNU, MNS) is drawn as 22 separate instances, because the kit's corner shift of the nfet_01v8 threshold depends on the width of the instance and the fingered version was 8 % off at slow_cold and fast_hot.
+The standing current leaves x_p and x_n through 16 uA sinks (MS1, MS2, 256/8) degenerated by 0.15 V (RS1, RS2) under nfet_01v8 cascodes (MC3, MC4). The degeneration was raised from 0.1 V for noise. The sink cascode level vcn comes from MCB on RCB and holds the sink drains at 0.29 V at tt and 0.23 V at slow_cold, which leaves MS1 and MS2 in saturation with x_n 50 mV below vcm05 at the range limit. The correction saturates when one pair device is off, at i_s = I_tail.
+
+RS1 and RS2 are cut so that the sinks carry about 0.24 uA less than the tails, and the servo sources 0.32 to 0.50 uA into x_p and x_n together. Each INA driver and its copy carry that much more than I_B, and the two copies cancel at ina_out. The drivers' gm rises a little, and the INA's common-mode loop gains margin from it. Every 1 uA that the servo takes out of the x nodes costs about 13 degrees at fast_hot, and every 0.25 uA that it puts in gives back about 5.
+
+The core's ib_servo enters through MSW into the diode MD, and the tails, the sink bias, the cascode level, mid_ref and the integrator's master current are all copies of it. The 22:1 mirror that makes the 23 nA unit (MNU, MNS) is drawn as 22 separate instances, because the kit's corner shift of the nfet_01v8 threshold depends on the width of the instance and the fingered version was 8 % off at slow_cold and fast_hot.
 
 ## Modes
 
-| band_hi | settle_hi | Servo | Integrator tail | Corner at tt |
+| band_hi | settle_hi | Servo | Integrator tail at tt | Corner at tt |
 |---|---|---|---|---|
-| low | any | off, biases held at the rails, int_p and int_n at vss | 0 | none |
-| high | low | band edge | 6.9 nA | 168 Hz |
-| high | high | fast | 48 times | 4.6 kHz |
+| low | any | off, biases held at the rails, int_p, int_n, s_p and s_n at vss | 0 | none |
+| high | low | band edge | 6.9 nA | 159 Hz |
+| high | high | fast, master current 68 times | 406 nA | 5.7 kHz |
 
-In band low MSW opens, MPU holds vbp at vdd, the NMOS bias lines go to vss, vcp goes to vdd, and both integrator outputs are pulled to vss, so C_int is discharged. When band goes high under settle, the fast mode starts from zero correction and brings ina_out within 0.5 mV of its null in 0.3 ms (25 mV lead offset, own transient at tt). At the end of settle ina_out moves by at most 3 mV and is back within 0.5 mV of its resting level 1 ms later.
+In band low MSW opens, MPU holds vbp at vdd, the NMOS bias lines go to vss, vcp goes to vdd, MSP and MSN hold s_p and s_n at vss, and both integrator outputs are pulled to vss, so C_int is discharged. MSP and MSN take the leakage of the off tails to vss, which at 85 C otherwise reached x_p and x_n through the pair and MC1, MC2. MSW is 8/2, because at L = 0.5 it leaked 73 nA at fast_hot with ib near vss.
+
+When band goes high under settle, the fast mode starts from zero correction and brings ina_out within 0.5 mV of its settled level in 0.19 to 0.31 ms (25 mV lead difference). When settle falls, ina_out moves by 1.3 to 6.4 mV and is back within 0.5 mV of rest 0.18 to 1.58 ms later. 5 ms after the falling edge, when S_G opens, it is at most 32 uV from rest (ff_85c_1v6_rc_high), 1.7 mV at out through the gain stage. ina_out rests 1.7 to 2.0 mV below vref06 with the 25 mV lead difference, which the gain stage's C_in blocks.
 
 ## Ports
 
@@ -41,16 +51,16 @@ servo_open and servo are in spice/servo.spice. sense is the integrator input, an
 | Port | Cell | Direction | Function |
 |---|---|---|---|
 | sense, vref06 | servo_int | in | integrator inputs (ina_out and its reference) |
-| int_p, int_n | servo_int out, servo_out in | signal | integrator outputs, near vref06 |
+| int_p, int_n | servo_int out, servo_out in | signal | integrator outputs, near the lead level |
 | mid, mid_ref | servo_out out, servo_int in | signal | tap of R_D and its replica level |
 | ib_int | both | current | 23 nA master, sunk by servo_out from the integrator's diode |
-| x_p, x_n | servo_out | inout | R_G nodes of the INA |
-| ib | servo_out | current | 1 uA sink from the core |
+| x_p, x_n | servo_out | inout | R_G nodes of the INA, also the gates of the mid_ref replicas |
+| ib | servo_out | current | ib_servo sink from the core, 1 uA at tt |
 | settle_hi | servo_out | in | fast mode |
 | band_hi, band_lo | both | in | servo on |
 | vdd, vss | both | supply | |
 
-In netlist order, servo_int has sense vref06 int_p int_n mid mid_ref ib_int vdd vss band_hi band_lo, and servo_out has int_p int_n x_p x_n mid mid_ref ib_int vref06 vdd vss ib settle_hi band_hi band_lo. servo_open has sense vref06 x_p x_n vdd vss ib settle_hi settle_lo band_hi band_lo, and servo the same with ina_out in place of sense. settle_lo is not used inside.
+In netlist order, servo_int has sense vref06 int_p int_n mid mid_ref ib_int vdd vss band_hi band_lo, and servo_out has int_p int_n x_p x_n mid mid_ref ib_int vdd vss ib settle_hi band_hi band_lo. servo_open has sense vref06 x_p x_n vdd vss ib settle_hi settle_lo band_hi band_lo, and servo the same with ina_out in place of sense. settle_lo is not used inside.
 
 ## Sizes
 
@@ -61,83 +71,111 @@ In netlist order, servo_int has sense vref06 int_p int_n mid mid_ref ib_int vdd 
 | integrator bias | MDI, MT2, MPT, MTI, pfet_01v8_lvt | 2/16 fingers, 7, 2, 2, 5 | tail 6.9 nA |
 | integrator bias | MFD, MTX, MFT (nfet_01v8) with MFDC, MTXC | 4/20 fingers, 10, 4, 4; cascodes 4/2 | |
 | common-mode loop | MF5, MF6; MF7, MF8; MF9 | 4/2; 2/16 lvt; 2/20 | 2.8 nA tail |
-| C_int | cap_mim_m3_1 | 35 units of 27.5 by 27.5 | 53.5 pF |
+| C_int | cap_mim_m3_1 | 52 units of 27.5 by 27.5 | 79.5 pF |
 | common-mode caps | cap_mim_m3_1 | 2 units of 27.5 by 27.5 | 1.5 pF each |
-| tails | MTP, MTN, pfet_01v8_lvt | 208/8 (26 units of 8/8) | 13 uA |
-| output pair | MP1, MP2, pfet_01v8_lvt, own wells | 52/2 | 13 uA, g_mp about 0.14 mS |
-| degeneration | RD1 to RD10, res_high_po | ten 1.41 by 20.5 units | 50 kOhm |
-| output cascodes | MC1, MC2 (lvt); MC3, MC4 (nfet_01v8) | 8/0.5; 8/0.5 | |
-| sinks | MS1, MS2, nfet_01v8, over RS1, RS2 | 208/8 over 0.69 by 15.4 | 12.76 uA, 0.1 V drop |
+| tails | MTP, MTN, pfet_01v8_lvt | 256/8 (32 units of 8/8) | 16.1 uA |
+| output pair | MP1, MP2, pfet_01v8_lvt, own wells | 52/4 | 16 uA, g_mp 0.125 mS |
+| degeneration | RD1 to RD6, res_high_po | six 1.41 by 20.5 units | 30 kOhm |
+| output switches | MC1, MC2, pfet_01v8_lvt, gate at vss | 32/0.5 | 0.16 V across at tt |
+| sink cascodes | MC3, MC4, nfet_01v8 | 8/0.5 | |
+| sinks | MS1, MS2, nfet_01v8, over RS1, RS2 | 256/8 over 0.69 by 18.94 | 15.8 uA, 0.15 V drop |
 | bias units | MD, MB1 to MB4, pfet_01v8_lvt | 8/8 each, MD two | 0.5 uA each |
 | master current | MNU (22 instances), MNS, MNUC, MCM | 1/16, 1/2 | 23 nA unit |
-| fast mode | MNF, MSF | 47/16, 2/1 | 1.07 uA more |
-| levels | MSD over RSD; MCB over RCB; MR with MNR; MRP, MRC | 8/8 over 0.69 by 420; 1/16 over 0.35 by 250; 2/0.5 with 18/16; 2/2, 1/0.5 | vbn 0.69 V, vcn 0.97 V, vcp 0.04 V |
-| switches | pfet_01v8 and nfet_01v8 | 0.42/1 to 0.42/4 on nA nodes | |
+| fast mode | MNF, MSF | 67/16, 2/1 | 1.5 uA more |
+| levels | MSD over RSD; MCB over RCB; MB4, MRP, MRN, MRC | 8/8 over 0.69 by 630; 1/16 over 0.35 by 400; 8/8, 1/4, 1/4, 1/0.5 | vbn 0.75 V, vcn 1.06 V, mid_ref 1.14 V |
+| switches | MSW, pfet_01v8_lvt; MPU, MOFF, MCN, MSP, MSN (pfet_01v8, nfet_01v8) | 8/2; 0.42/1 to 0.42/4 and 1/0.5 | |
 
-The servo draws 29.1 uA in band high at tt (26 uA in the tails and sinks) and 0.5 nA in band low. C_int and the two common-mode units take about 28,000 um2.
+The servo draws 35.2 uA in band high at tt (32 uA in the tails and sinks) and 0.1 nA in band low (35 nA at fast_hot and ff_85c_1v6_rc_high, the tails' leakage through MSP and MSN). C_int and the two common-mode units take about 40,800 um2.
 
 ## Results
 
-Block testbenches with the INA (ina from spice/ina.spice, settle_hi on 0, ib 2 uA), the servo, ideal vref06 = 0.6 V and vcm05 = 0.5 V, ib from an ideal 1 uA sink, and 5 pF from ina_out to 0.6 V. servo_block has the electrode networks (1 kOhm and 100 nF a lead), servo_range drives DC lead differences through 1 kOhm with no capacitor, and servo_stab breaks the servo loop at sense and the INA's follower loops at fb_p and fb_n by double injection. Gains are magnitudes of ina_out over the lead difference (the INA inverts).
+The block testbenches take vcm05, vref06, ib_ina and ib_servo from an instance of the bias (spice/bias.spice), as the channel will, with the three unused bias outputs on PMOS diodes. They hold the INA (ina from spice/ina.spice, settle_hi on 0) and the servo, with 5 pF from ina_out to 0.6 V. servo_block has the electrode networks (1 kOhm and 100 nF a lead, 10 GOhm across each capacitor for a defined lead level at DC), servo_range drives DC lead differences about vcm05 through 1 kOhm with no capacitor, servo_stab breaks the servo loop at sense and the INA's follower loops at fb_p and fb_n by double injection, and servo_settle raises band under settle with a 25 mV lead difference and then lets settle fall. Gains are magnitudes of ina_out - vref06 over the lead difference (the INA inverts), and the noise is that of ina_out - vref06, because the gain stage rejects what ina_out and vref06 share.
 
-`signoff sim benches/blocks/blocks.toml servo_block servo_range servo_stab --corner tt,slow_cold,fast_hot,ss_85c_1v6,ff_85c_1v6_rc_high -j 2`, schematics, ib = 1 uA at every corner:
+`signoff sim benches/blocks/blocks.toml servo_block servo_range servo_stab servo_settle --corner tt,slow_cold,fast_hot,ss_85c_1v6,ff_85c_1v6_rc_high -j 2`, schematics with estimated wire loads:
 
 | Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| f_hp, band high (Hz) | 167.6 | 155.2 | 159.2 | 148.5 | 127.2 |
-| gain at 1 kHz, band high / band low | 18.93 / 19.15 | 19.05 / 19.25 | 18.78 / 18.95 | 18.99 / 19.15 | 19.28 / 19.38 |
-| gain at 10 kHz, band high | 19.18 | 19.27 | 19.00 | 19.18 | 19.41 |
-| band low, gain at 1 Hz against 10 kHz (dB) | -0.006 | -0.005 | -0.009 | -0.009 | -0.011 |
-| fast corner, settle high (kHz) | 4.62 | 5.10 | 3.69 | 4.03 | 2.83 |
-| g_m1 from the pair devices (nS) | 38.5 | 37.1 | 38.9 | 34.6 | 36.8 |
-| g_m2 at 1 kHz (uS) | 15.4 | 14.9 | 14.6 | 14.8 | 11.7 |
-| DC range, 1 dB gain loss (mV) | +75 / -80 | +65 / -65 | +50 / -65 | +70 / -75 | +50 / -75 |
-| i_s at its limit (uA) | 11.7 / 12.9 | 10.6 / 10.7 | 8.5 / 12.2 | 10.5 / 12.2 | 6.1 / 10.3 |
-| servo loop margin (deg), unity gain (Hz) | 90.3, 166 | 90.3, 154 | 90.3, 158 | 90.2, 147 | 90.3, 126 |
-| fast loop margin (deg), unity gain (kHz) | 88.8, 5.08 | 88.8, 5.52 | 88.9, 4.23 | 88.7, 4.64 | 89.1, 3.40 |
-| INA differential loop margin, servo on (deg) | 84.3 | 86.7 | 83.8 | 84.4 | 87.5 |
-| INA common-mode loop margin, servo on (deg) | 75.3 | 65.7 | 60.8 | 69.9 | 78.1 |
-| servo noise, 100 Hz to 10 kHz (uVrms) | 1.17 | 1.16 | 1.13 | 1.21 | 1.16 |
-| supply, band high / band low (uA) | 29.07 / 0.0005 | 28.70 / 0.0000 | 29.28 / 0.083 | 29.02 / 0.0017 | 29.10 / 0.072 |
-| current into x_p and x_n together (uA) | 0.48 | 0.42 | 0.47 | 0.46 | 0.37 |
+| ib_servo from the core (uA) | 1.002 | 0.775 | 1.335 | 1.164 | 0.981 |
+| f_hp, band high (Hz) | 158.9 | 112.3 | 223.7 | 166.7 | 131.5 |
+| gain at 1 kHz, band high / band low | 18.96 / 19.15 | 19.00 / 19.07 | 18.83 / 19.22 | 19.05 / 19.26 | 19.10 / 19.20 |
+| band low, gain at 1 Hz against 10 kHz (dB) | -0.006 | -0.010 | -0.004 | -0.006 | -0.010 |
+| fast corner, settle high (kHz) | 5.74 | 4.67 | 7.04 | 5.96 | 3.83 |
+| g_m1 from the pair devices (nS) | 38.6 | 29.9 | 49.8 | 39.4 | 36.0 |
+| g_m2 at 1 kHz (uS) | 21.6 | 20.1 | 23.5 | 21.5 | 18.2 |
+| DC range, 1 dB gain loss (mV) | +95 / -100 | +80 / -80 | +100 / -100 | +100 / -100 | +90 / -100 |
+| i_s at 100 mV lead difference (uA) | 15.6 / 16.0 | 12.3 / 12.3 | 18.5 / 20.5 | 17.2 / 17.8 | 11.2 / 15.0 |
+| servo loop margin (deg), unity gain (Hz) | 89.9, 159 | 90.0, 112 | 89.9, 223 | 89.9, 166 | 89.9, 131 |
+| fast loop margin (deg), unity gain (kHz) | 88.2, 6.32 | 88.2, 5.45 | 88.1, 7.46 | 88.1, 6.51 | 88.4, 4.56 |
+| INA differential loop margin, servo on (deg) | 84.3 | 86.0 | 82.4 | 84.0 | 86.5 |
+| INA common-mode loop margin, servo on / band low (deg) | 74.6 / 73.8 | 80.7 / 79.0 | 65.1 / 66.0 | 69.9 / 69.9 | 75.0 / 76.4 |
+| servo noise, 100 Hz to 10 kHz (uVrms) | 1.12 | 1.04 | 1.26 | 1.22 | 1.14 |
+| supply, band high / band low (uA) | 35.17 / 0.0001 | 26.98 / 0.0000 | 47.06 / 0.035 | 40.68 / 0.0009 | 34.43 / 0.034 |
+| current into x_p and x_n together, band high / band low (uA) | 0.48 / 0.0000 | 0.50 / 0.0000 | 0.48 / -0.0001 | 0.49 / 0.0000 | 0.32 / -0.0001 |
+| null in the fast mode (ms) | 0.24 | 0.29 | 0.19 | 0.22 | 0.31 |
+| ina_out move when settle falls (mV), back within 0.5 mV (ms) | 1.6, 0.18 | 1.3, 0.24 | 6.4, 1.26 | 4.0, 0.91 | 4.8, 1.58 |
+| ina_out from rest 5 ms after settle falls (uV) | 3 | 4 | 3 | 8 | 32 |
 
-The noise figure is the root of the difference of the squares of the channel input noise in band high (3.78 uVrms at tt) and band low (3.60). The servo's own devices sum to 1.04 uVrms at tt in an own .noise deck, with the integrator pair and loads at 0.65, the sinks at 0.45, their resistors at 0.37, the tails at 0.43, R_D at 0.23, the output pair at 0.22 and the cascodes at 0.16. The INA alone has 84.4 and 73.3 degrees of loop margin at tt (doc/notes/ina.md).
+The range sweep ends at 100 mV, so an edge of 100 means at least 100. i_s is read with the servo saturated, where the INA output has left its range and at ff_85c_1v6_rc_high draws about 7 uA from vref06 through R_F, which sags from 0.66 V to 0.54 V because ref_ota sources no more. The noise figure is the root of the difference of the squares of the channel input noise in band high (3.76 uVrms at tt) and band low (3.60). The servo loop's DC gain is 61 to 67 dB. f_hp moves by less than 0.03 % at tt and fast_hot when gmin is lowered from 1e-15 to 1e-16 (own runs of the servo_block deck).
 
-With ib = 1 uA at every corner, g_m1 goes as 1/T and the corners above do not show how the channel will move. The bias note gives ib_servo as 0.776, 1.335, 1.164 and 0.981 uA at the four other corners, and the same benches with ib scaled so (`--at ibs=0.776u` and so on, one corner a run) give:
+Summed in an own .noise run of the servo_block deck at tt in band high, the servo's devices give 1.06 uVrms (1.13 for the first cut) in these groups:
 
-| Figure | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
-|---|---|---|---|---|
-| f_hp (Hz) | 118.8 | 214.4 | 174.4 | 124.7 |
-| g_m1 (nS) | 29.7 | 50.0 | 39.7 | 36.2 |
-| fast corner (kHz) | 3.97 | 4.85 | 4.64 | 2.78 |
-| DC range (mV) | +65 / -65 | +55 / -70 | +75 / -75 | +50 / -75 |
-| i_s at its limit (uA) | 9.1 / 9.3 | 9.4 / 14.0 | 11.3 / 13.3 | 6.1 / 10.2 |
-| servo loop margin (deg) | 90.3 | 90.3 | 90.2 | 90.3 |
-| INA common-mode margin (deg) | 65.7 | 60.9 | 70.0 | 78.1 |
-| servo noise (uVrms) | 1.09 | 1.27 | 1.28 | 1.15 |
-| supply, band high (uA) | 22.3 | 39.0 | 33.7 | 28.5 |
+| Group | uVrms |
+|---|---|
+| integrator loads MI3, MI4 | 0.58 |
+| tails | 0.40 |
+| sinks | 0.38 |
+| integrator pair | 0.37 |
+| sink resistors | 0.37 |
+| integrator common-mode loads MI5, MI6 | 0.30 |
+| output pair | 0.26 |
+| R_D | 0.24 |
+| sink cascodes | 0.10 |
+
+## Design attempts
+
+The first cut of this note met every target at tt but, run from the core's current on the present benches, it gave i_s of 9.8 / 9.7 uA at slow_cold, 9.0 / 15.1 at fast_hot and 5.8 / 9.9 at ff_85c_1v6_rc_high, and a fast corner of 2.79 kHz at ff_85c_1v6_rc_high. Its f_hp was 118 to 215 Hz, its range +55 / -70 mV at worst, its noise share 1.10 to 1.27 uVrms and its release step 60 mV at fast_hot and 54 mV at ff_85c_1v6_rc_high. The attempts below were run as own ngspice runs of the same four decks with the changed netlists, and the last one is the committed schematic run above.
+
+| Attempt | Change | Result at slow_cold, fast_hot, ff_85c_1v6_rc_high |
+|---|---|---|
+| i_s 1 | vcp at vss (MR, MNR removed), MC1 and MC2 16/0.5, R_D 40 kOhm, tails and sinks 15 uA | i_s 11.5 / 11.3, 13.3 / 18.9, 8.8 / 13.8 uA |
+| i_s 2 | R_D 30 kOhm, mid_ref from replicas on x_p and x_n, MC1 and MC2 32/0.5 | i_s 11.6 / 11.6, 16.6 / 19.9, 11.0 / 14.6 uA, f_hp 176 to 352 Hz before C_int was scaled |
+| i_s 3 | tails and sinks 16 uA | i_s 12.3 / 12.3, 18.5 / 20.5, 11.2 / 15.0 uA |
+| fast 1 | with C_int 54 units, fast-mode fingers 47 to 59 and the pair 16/8 | fast corner 4.74, 7.61, 4.06 kHz, but i_s at ff_85c_1v6_rc_high fell to 10.3 uA |
+| fast 2 | pair back to 8/8, 67 fast-mode fingers (68 times) | fast corner 4.45, 6.73, 3.66 kHz (with the pair at L = 4), 4.67, 7.04, 3.83 kHz with C_int of 52 units |
+| noise 1 | sink degeneration 0.1 to 0.15 V (RS, RSD), RCB 250 to 400 um | noise share 1.10 uVrms at tt and 1.02 at slow_cold |
+| noise 2 | output pair L 2 to 4, with mid_ref replicas at L = 4 | noise share 1.12, 1.04, 1.26, 1.22, 1.14 uVrms at the five corners |
+
+In the second i_s attempt, four variants were run at ff_85c_1v6_rc_high alone with mid_ref raised by 0.1 V through a series resistor: 30 kOhm (7.8 uA), 25 kOhm (8.3 uA), 17 uA tails (8.3 uA) and a 104/2 pair (7.7 uA). A higher mid lifts s_n and keeps MP2 on against the integrator's ceiling, so the replicas were left without a shift. With R_D of 40 kOhm and the replicas on x_p and x_n the same corner gave 9.3 uA. C_int went from 35 to 54 and then 52 units to bring f_hp back into 100 to 250 Hz, and the band-low switches (MSW at L = 2, MSP, MSN) were added with the last attempt.
 
 ## Open items
 
-The correction current reaches 10 uA a side at tt and ss_85c_1v6, and with ib fixed at 1 uA also at slow_cold. With the core's current the tails carry 10.1 uA at slow_cold and the limit is 9.1 uA. At fast_hot and ff_85c_1v6_rc_high the positive side stops at 9.4 and 6.1 uA, because MP1 leaves saturation. mid sits at vref06 + V_SG, and V_SG of a hot ff lvt pair is small. The DC range still meets +/-50 mV at every corner, since R_G is high where i_s is smallest, but ff_85c_1v6_rc_high has no margin on the positive side. At 1.6 V and 0.65 V on x_p, the cascode, the pair, the span i_s R_D and the tail must fit into 0.95 V, so any reference for mid leaves one of them short at some corner.
+C_int is 79.5 pF and not near 50 pF, because g_m2 rose from 15.4 to 21.6 uS with the lower R_D and g_m1 cannot fall below its 25 nS floor at slow_cold. The servo's capacitors take 40,800 um2 against 28,000 before.
 
-The servo's noise is 1.17 uVrms at tt by difference, a little above the 1.1 planned, and 1.27 at fast_hot with the core's current. The integrator's loads and the output sinks carry most of it.
+f_hp spans 112 to 224 Hz (2.0:1), with 12 % to the lower limit at slow_cold and 10 % to the upper at fast_hot. Part of the spread is the 2/g_mp term, which is a larger share of 1/g_m2 than with 50 kOhm.
 
-The fast corner falls to 2.8 kHz at ff_85c_1v6_rc_high, where g_m2 is lowest.
+The noise share is 1.12 uVrms at tt and 1.26 at fast_hot and 1.22 at ss_85c_1v6, above the 1.1 planned at those corners, as in the first cut (1.26, 1.27). At fast_hot the integrator gives 0.99 uVrms of it, because f_hp is highest there and its weak-inversion pair and loads are at their shot-noise floor. No third noise attempt was made, since only a larger C_int lowers it.
 
-vcp was meant to hold the pair drains about 0.1 V above vref06, but V_SG of MR is close to vref06 at tt and above it at slow_cold, so its sink MNR is in triode and vcp rests near vss. The pair drains then follow V_SG of the cascodes (0.77 to 0.85 V), which costs the pair headroom at 1.6 V. MR takes 0.27 uA from vref06 at tt.
+The positive i_s at ff_85c_1v6_rc_high (11.2 uA) is set by MP2 not turning off fully under the integrator's ceiling while vref06 sags. It has 1.2 uA of margin.
+
+The fast corner is read 3 dB below the gain at 100 kHz, which lies 0.8 dB under the midband at ff_85c_1v6_rc_high, so the 3.83 kHz there is low against the loop's crossover (4.56 kHz). The corner is 5.7 kHz at tt and 7.0 kHz at fast_hot, above the 5 kHz planned.
 
 ## Failures met
 
 - With the output pair's wells on vdd, g_m2 was 14.7 uS where 1/(R_D + 2/g_mp) gives 17.7, and 10 uA needed 0.75 V at the gates, because the source followers moved their sources by only kappa of the gate swing. Each device now has its own well on its source.
-- The first common-mode loop held mid at vdd - 0.6 V. The integrator outputs then sat at 0.06 V at slow_cold and 0.84 V at fast_hot, where the integrator pair was out of saturation. mid is now compared with mid_ref, so the outputs stay near vref06.
+- The first common-mode loop held mid at vdd - 0.6 V. The integrator outputs then sat at 0.06 V at slow_cold and 0.84 V at fast_hot, where the integrator pair was out of saturation. mid is now compared with mid_ref, so the outputs stay near the lead level.
 - A common-mode loop that sensed int_p and int_n with two weak-inversion devices raised their common mode by 0.3 V at 10 uA, because exp(a) + exp(-a) grows with the differential signal, and the range fell to +50 mV at tt. Sensing mid is linear in the pair currents.
-- With the whole load on vfb the common-mode loop oscillated in a transient, with the integrator outputs swinging 0.75 V together. With the load split it still had 16 degrees of margin in band-edge mode and -10 in fast mode (loop broken at vfb). One 1.5 pF unit from each output to vss now makes the outputs its dominant pole and gives 84 degrees or more.
-- At the end of settle ina_out dipped by 130 mV. The loads' gate line fell 20 times slower than the tail's, so the loads emptied the output nodes and the output pair left saturation. The tail now follows the loads' gate line through MTX and MPT, and the release moves ina_out by less than 3 mV.
+- With the whole load on vfb the common-mode loop oscillated in a transient, with the integrator outputs swinging 0.75 V together. With the load split it still had 16 degrees of margin in band-edge mode and -10 in fast mode (loop broken at vfb). One 1.5 pF unit from each output to vss now makes the outputs its dominant pole.
+- At the end of settle ina_out dipped by 130 mV. The loads' gate line fell 20 times slower than the tail's, so the loads emptied the output nodes and the output pair left saturation. The tail now follows the loads' gate line through MTX and MPT.
 - At fast_hot g_m1 was 19 nS and f_hp 40 Hz, because a pfet_01v8_lvt pull-up of L = 0.5 um leaked into the 23 nA diode and starved it. The switches on nA nodes are now pfet_01v8 and nfet_01v8 with L of 1 to 4 um.
-- The corner spread of f_hp was 2.3:1 with the core's current. The fingered 22:1 NMOS mirror was 8 % off at slow_cold and fast_hot (the kit's corner shift of nfet_01v8 scales with 0.245/W of the instance), and MTX ran 12 % high through its drain voltage. Separate instances and a cascode bring the spread to 1.8:1 (119 to 214 Hz).
-- With the sinks 0.1 to 0.2 uA stronger than the tails, the INA's common-mode margin at fast_hot was 55.7 degrees, against 59.4 with the servo off. The sinks are now 0.24 uA weaker, which gives 60.8.
+- The corner spread of f_hp was 2.3:1 with the core's current. The fingered 22:1 NMOS mirror was 8 % off at slow_cold and fast_hot, and MTX ran 12 % high through its drain voltage. Separate instances and a cascode brought the spread to 1.8:1.
+- With the sinks 0.1 to 0.2 uA stronger than the tails, the INA's common-mode margin at fast_hot was 55.7 degrees. The sinks are 0.24 uA weaker.
+- The first benches fed ib from an ideal 1 uA source and set it to zero in band low. ib then floated, the band-low operating point fell to the transient fallback and the supply read -14.8 uA at tt. The benches now take ib_servo from the bias, which holds ib in band low.
+- With the bias in servo_block, the operating point at slow_cold fell to the transient fallback and returned the servo saturated (ina_out 1.09 V, 10.6 uA into x). The servo's supply source was separate from vdd and the leads' only DC path was the lead elements. The servo's supply is now an ammeter from vdd, and 10 GOhm across each electrode capacitor gives the leads their level.
+- The first mid_ref was vref06 + V_SG. With the INA saturated at 100 mV, vref06 sagged by 0.13 V at ff_85c_1v6_rc_high, mid followed it and MP1 left saturation, so i_s was 5.8 to 8.8 uA. The replicas now sit on x_p and x_n, whose level does not move with vref06.
+- A 16/8 integrator pair for the fast mode lowered the integrator's ceiling with its V_SG, and the positive i_s at ff_85c_1v6_rc_high fell from 11.0 to 10.3 uA. The pair is back at 8/8 and the fast mode has more current instead.
+- Raising the sink degeneration to 0.15 V without moving vcn left MS1 and MS2 with 53 mV across them at slow_cold, in triode, and the noise share rose to 1.53 uVrms at tt and 1.84 at slow_cold. RCB at 400 um puts the sink drains at 0.29 V.
+- In band low at fast_hot, MSW (L = 0.5) leaked 73 nA with ib near vss, and the off tails leaked 7 to 14 nA a side into x_p and x_n through the pair and MC1, MC2 (22 nA in the first cut). MSW at L = 2 and MSP, MSN holding the pair sources at vss bring the current into the x nodes to 60 pA.
 
 ## Not run
 
-Mismatch was not run, so neither the spread of the current into x_p and x_n (a few tenths of a uA a sigma are expected from the tail and sink mismatch, about 3 degrees of common-mode margin each) nor the offset of the integrator was simulated. No channel bench (stab_modes, step_settle, powerup, noise in band high) was run with the servo, and the settle transients above come from an own deck at tt only. The servo is not drawn and carries estimated wire loads (10 fF on internal nodes, 30 fF on the nets between its two cells). The block benches need the settle_hi port of ina and were run with the one-element lead_bias.
+Mismatch was not run, so neither the spread of the current into x_p and x_n (a few tenths of a uA a sigma are expected from the tail and sink mismatch, about 3 degrees of common-mode margin each) nor the offset of the integrator was simulated. No channel bench (stab_modes, step_settle, powerup, noise in band high) was run with the servo. The integrator's common-mode loop margin, the noise breakdown and the gmin check come from own decks, not from committed benches. The crossings beyond the five sign-off corners were not run. The servo is not drawn and carries estimated wire loads (10 fF on internal nodes, 30 fF on the nets between its two cells).
