@@ -1,7 +1,11 @@
 kapcuffamp saturation margin bench
 .include benches/fixture/channel.sp
-* device quantities of every MOS, typed out from the netlists by make crossings
-.include build/corners/headroom_saves.spice
+* every node, and the device quantities copied into the plot after each operating point
+.save all
+* the leads hang on teraohm elements, so at slow_cold the operating point needs a start near vcm05 and more
+* than the default 100 iterations
+.nodeset v(inp)=0.5 v(inn)=0.5
+.option itl1=1000
 vdd vdd 0 {vdd}
 vsp sp 0 dc 0
 vsn sn 0 dc 0
@@ -10,7 +14,11 @@ vsn sn 0 dc 0
 ioffset 0 xdut.ina_out dc 0
 
 .control
+* an extracted cell names its devices as the extraction did, so the script is typed from this run's netlist
+shell PYTHONPATH=$ROOT python3 -m measure.headroom script $ROOT benches/corners/headroom.sp cells.spice quantities.ng
+
 op
+source quantities.ng
 write op.raw
 let level = v(xdut.ina_out)
 set level = "$&level"
@@ -22,6 +30,7 @@ let current = 1u * 0.05 / (v(xdut.ina_out) - $level)
 set current = "$&current"
 alter ioffset dc = $current
 op
+source quantities.ng
 write op_plus.raw
 
 alter ioffset dc = -1u
@@ -30,6 +39,7 @@ let current = -1u * 0.05 / ($level - v(xdut.ina_out))
 set current = "$&current"
 alter ioffset dc = $current
 op
+source quantities.ng
 write op_minus.raw
 .endc
 .end
