@@ -229,7 +229,7 @@ def quantities_of(plot, device_list):
             name = quantity_vector(index, quantity)
             if name not in plot:
                 raise MeasurementError(f"the raw file has no {name}, the {quantity} of {device.path}")
-            values[device.vector(quantity)] = float(np.real(np.asarray(plot[name])[0]))
+            values[device.vector(quantity)] = values_of(plot, [name])[name]
     return values
 
 

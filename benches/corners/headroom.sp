@@ -2,10 +2,12 @@ kapcuffamp saturation margin bench
 .include benches/fixture/channel.sp
 * every node, and the device quantities copied into the plot after each operating point
 .save all
-* the leads hang on teraohm elements, so at slow_cold the operating point needs a start near vcm05 and more
-* than the default 100 iterations
+* The leads hang on teraohm elements, so at slow_cold the operating point needs a start near vcm05 and more
+* iterations than the default. The resistor between the leads carries no current at the operating point; it
+* keeps the solver's residue off the lead difference, which the INA would move ina_out by twenty times.
 .nodeset v(inp)=0.5 v(inn)=0.5
-.option itl1=1000
+.option itl1=1000 itl2=1000
+rleads inp inn 1g
 vdd vdd 0 {vdd}
 vsp sp 0 dc 0
 vsn sn 0 dc 0
