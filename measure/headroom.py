@@ -137,7 +137,9 @@ def margins(device_list, values, twins=None):
         if abs(reported - vds) > VDS_TOLERANCE_V:
             raise MeasurementError(f"{device.path}: V_DS from its nets is {vds:.4f} V, "
                                    f"the model reports {reported:.4f} V")
-        weak = value(values, device.vector("vgs")) < value(values, device.vector("vth"))
+        # the model gives V_GS from the terminal named the source, which conducts as the drain when V_DS < 0
+        vgs = value(values, device.vector("vgs")) - min(reported, 0.0)
+        weak = vgs < value(values, device.vector("vth"))
         twin = twins.get(device.path)
         if twin is None:
             path, role = device.path, "dummy" if device.path in twins else unsaturated_role(device)
