@@ -33,8 +33,8 @@ C {lab_pin.sym} 420 -130 0 0 {name=l13 lab=vcasp}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=vcasn}
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP0 L=6 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {narrow diode, bottoms and cascodes keep 0.1 v at slow_cold and fast_hot} 440 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP0 L=6 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode sets vcasp, tail cascode at ss 85 c and mirror bottoms at ff 85 c keep 55 mv} 440 -350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -330 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l18 lab=vcasp}
 C {lab_pin.sym} 420 -270 0 0 {name=l19 lab=vcasp}

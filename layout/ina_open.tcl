@@ -10,7 +10,7 @@ set source   {6 4}     ;# MT 10 fingers, MB 4, MB0 2, MB1 1
 set cascode  {6 1}     ;# MTC 5 fingers, MBC 4
 set mirror   {3 8}     ;# MM1 MM2, 4 fingers each
 set mircas   {6 1}     ;# MM3 MM4, 12 fingers each
-set diodep   {1.2 6}   ;# MP0
+set diodep   {1.6 6}   ;# MP0
 set dioden   {0.42 7}  ;# MN0 MN1
 set pseudo   {0.42 1}  ;# MLP1 MLP2 MLN1 MLN2
 set settle   {4 0.5}   ;# MSP MSN

@@ -16,7 +16,7 @@ The bias sinks 2 uA from `ib`, the gate line of a diode-connected pfet_01v8_lvt 
 | copy cascode | nfet_01v8 | 10/1 | copy drain near 0.3 V |
 | compensation | cap_mim_m3_1 with res_high_po | four 27.5 um units (6 pF) with 7 units (35 kOhm) | |
 | mirror | pfet_01v8_lvt low-voltage cascode | 12/8 under 72/1 | |
-| vcasn, vcasp | nfet_01v8 0.42/7 diode; pfet_01v8_lvt 1.2/6 diode | 1 uA each | |
+| vcasn, vcasp | nfet_01v8 0.42/7 diode; pfet_01v8_lvt 1.6/6 diode | 1 uA each | |
 | R_G, R_F | res_high_po, 1.41 um wide | 1 and 10 units of 20.5 um | |
 | lead bias | pfet_01v8, gate and well on vcm05 | 0.42/1 | |
 
@@ -35,14 +35,14 @@ Block testbench ina_block (leads through 1 kOhm and 100 nF, ib from a 2 uA sink,
 | supply current (uA) | 39.2 | 38.8 | 39.6 |
 | x_p, x_n (V) | 0.499 | 0.499 | 0.499 |
 | ina_out (V) | 0.600 | 0.600 | 0.600 |
-| vcasn, vcasp (V) | 0.96, 0.89 | 1.00, 0.57 | 0.92, 1.21 |
+| vcasn, vcasp (V) | 0.96, 0.94 | 1.00, 0.62 | 0.92, 1.27 |
 | o1, d2 (V) | 0.61, 0.76 | 0.65, 0.82 | 0.56, 0.69 |
 | follower common-mode gain at 1 kHz | 1.0009 | 1.0006 | 1.0019 |
 | differential loop phase margin (deg) | 84.4 | 86.6 | 84.1 |
 | common-mode loop phase margin (deg) | 73.3 | 65.6 | 58.5 |
 | differential loop gain at 1 kHz (dB) | 29.3 | 31.5 | 26.4 |
 
-The block bench loads ina_out with 5 pF alone, and its common-mode margin at fast_hot (58.5 degrees) is lower than the channel's stab bench gives with the real load and wiring (65.4 degrees, `signoff sim signoff/kapcuffamp.toml stab --corner fast_hot`, schematic).
+The vcasn and vcasp row comes from a rerun of the same command with vcasp's diode at 1.6/6 (section Headroom). The block bench loads ina_out with 5 pF alone, and its common-mode margin at fast_hot (58.5 degrees) is lower than the channel's stab bench gives with the real load and wiring (65.4 degrees, `signoff sim signoff/kapcuffamp.toml stab --corner fast_hot`, schematic).
 
 The channel noise testbench at tt (`signoff sim signoff/kapcuffamp.toml noise --corner tt`, schematic) gives 3.68 uVrms, with the INA groups as follows (input-referred, both OTAs): input pairs 2.72, loads with their resistors 1.43, drivers and copies 1.55, I_B sources, tails and mirror 0.45 uVrms. The same bench gives 3.57 uVrms at slow_cold and 3.79 uVrms at fast_hot.
 
@@ -50,7 +50,7 @@ The closed ina wraps ina_open as xopen. The channel's kapcuffamp_open instantiat
 
 ## Departures from the plan
 
-The n-wells of the input pairs are tied to vdd instead of the tail. The body effect lifts the common source by about 0.16 V, which gives the input devices 0.37 to 0.50 V of V_SD at tt and a first-stage gain near 200. With the wells on the tail the follower loop lost about 10 dB. The cost is tail headroom. At slow_cold and 1.6 V the tail, its cascode and the input device share 1.1 V above the leads, which leaves the tail and its cascode about 0.1 V each over their saturation voltages.
+The n-wells of the input pairs are tied to vdd instead of the tail. The body effect lifts the common source by about 0.16 V, which gives the input devices 0.37 to 0.50 V of V_SD at tt and a first-stage gain near 200. With the wells on the tail the follower loop lost about 10 dB. The cost is tail headroom. At slow_cold and 1.6 V the tail, its cascode and the input device share 1.1 V above the leads, which leaves the tail 75 mV and its cascode 142 mV over their saturation voltages (section Headroom).
 
 The first-stage loads are nfet_01v8_lvt, so that the load diode (d2) sits close to the driver gate (o1) and both input devices see nearly the same V_SD. The kit's nfet_01v8_lvt model stops at L = 20 um, so the load was widened to 60 um instead of lengthened.
 
@@ -81,22 +81,54 @@ Noise stood at 4.11 uVrms at tt against the stretch row's 4, with 3.13 of it fro
 | driver and copy 60/8 | 3.62 | 58.8 / 52.1 |
 | driver and copy 45/12 | 3.56 | 47.0 / 39.4 |
 
-The saturation margins (V_DS - V_DSAT, from the kit's model) of the first cut were 0.04 V at fast_hot on the mirror's input cascode MM3, 0.055 V on the n copy's cascode, and 0.08 to 0.09 V at slow_cold on the tail, I_B source and mirror devices under the cascodes. In a low-voltage cascode mirror the two devices of the input side share V_SG of the lower device, and a lvt device at ff and 85 C has too little of it when it runs in weak inversion. The mirror's lower devices were made 12/8 (the same area, in strong inversion, for a larger V_SG), its cascodes 72/1 (a smaller V_SG), vcasp's diode 1.2/6 instead of 1.2/4 (more margin under every cascode), the tail cascode 30/1 instead of 36/1, and vcasn's diode 0.42/7 instead of 0.42/14 (the copy drain from 0.43 V to about 0.3 V). With these sizes every signal-path device of the INA keeps at least 0.1 V at the three corners, the tail cascode at slow_cold with the least (0.0996 V).
+The saturation margins (V_DS - V_DSAT, from the kit's model) of the first cut were 0.04 V at fast_hot on the mirror's input cascode MM3, 0.055 V on the n copy's cascode, and 0.08 to 0.09 V at slow_cold on the tail, I_B source and mirror devices under the cascodes. In a low-voltage cascode mirror the two devices of the input side share V_SG of the lower device, and a lvt device at ff and 85 C has too little of it when it runs in weak inversion. The mirror's lower devices were made 12/8 (the same area, in strong inversion, for a larger V_SG), its cascodes 72/1 (a smaller V_SG), vcasp's diode 1.2/6 instead of 1.2/4 (more margin under every cascode), the tail cascode 30/1 instead of 36/1, and vcasn's diode 0.42/7 instead of 0.42/14 (the copy drain from 0.43 V to about 0.3 V). With these sizes every signal-path device of the INA kept at least 0.1 V at the three corners, the tail cascode at slow_cold with the least (0.0996 V). vcasp's diode was later widened to 1.6/6 for the tail cascode at ss_85c_1v6 (section Headroom).
 
-## Headroom at the crossings
+## Headroom
 
-`make crossings` (doc/records/corners.md, saturation-margin bench on the operating point of the channel on the schematic, which keeps the device names) finds every INA signal-path device at 100 mV or more of V_DS - V_DSAT at tt, fast_hot, ff_85c_1v6_rc_high and the three crossings ff_85c_1v6, ss_m20c_2v0 and ff_m20c_2v0, with ina_out at its own level and moved by +/-50 mV. The tail cascodes MTC of both OTAs are the exception: 99.8 mV at slow_cold, 41.5 mV at ss_m20c_1v6_rc_low and 1.7 mV at ss_85c_1v6, the same with ina_out moved either way, because the tail does not see ina_out.
+The row ina_margin holds the least V_DS - V_DSAT over the INA signal path (every device of both ina_ota and of ina_mirror) to at least 50 mV at every sign-off corner, with ina_out at its own level and moved by +/-50 mV. The headroom bench prints it as ina_margin_mv from the channel as the sign-off simulates it, with the extracted ina_open. ina_out is moved as an INA offset would move it, by a DC current into ina_out that returns through R_F to vref06. Magic names the extracted devices X0, X1 and so on, so the bench types the list of device quantities from each run's own netlist, and the post finds the schematic device behind each drawn finger by its gate and channel nets. The dummies match no schematic device and are left out. The leads are tied together by 1 GOhm in this bench only, because at slow_cold the solver otherwise leaves a few millivolts between them that the INA moves ina_out by twenty times.
 
-The tail and its cascode share what is left above the common source. At ss_85c_1v6 (operating point of that run) vdd is 1.6 V, the leads and vcm05 sit at 0.551 V and the input devices need 0.576 V of V_SG, so the common source sits at 1.127 V and MT and MTC share 0.473 V. MT has 0.327 V of V_SD against a V_DSAT of 0.183 V, and MTC 0.146 V against 0.145 V. The surplus over both saturation voltages is 0.145 V, and 100 mV on each needs 0.2 V, so no choice of vcasp can give both devices 100 mV: vcasp only moves the 0.145 V between them. The same sum is 0.159 V at ss_m20c_1v6_rc_low and 0.208 V at slow_cold, where vcasp splits it 109 mV (MT) to 100 mV (MTC). At ss_85c_1v6 the split is 144 mV to 2 mV, so a vcasp about 70 mV higher there would leave each device near 72 mV; vcasp comes from a diode-connected pfet_01v8_lvt in ina_cascodes; a vcasp 70 mV higher at ss_85c_1v6 that keeps the split at slow_cold needs a different temperature behaviour of that diode, which was not tried.
+### Budget
 
-What would raise it, and why it was not done here:
+The tail MT and its cascode MTC share what is left above the common source, and vcasp sets the split between them. At ss_85c_1v6 the leads sit at 0.548 V and the common source at 1.125 V, so MT and MTC share 0.475 V, of which 0.148 V is left over both saturation voltages. With vcasp's diode at 1.2/6 MT took 144 mV of it and MTC 4 mV. The same vcasp sets the split under the I_B cascodes and in the subtraction mirror, where the lower devices MM1 and MM2 lose what the cascodes gain. MM1 has the least margin of the mirror at fast_hot and ff_85c_1v6_rc_high, so the margin of MTC at ss_85c_1v6 and of MM1 at fast_hot add up to about 115 mV whatever vcasp is, and a change of vcasp alone can give each about 57 mV. MT at slow_cold is the other limit, with 109 mV before the change.
 
-- A MT of twice the width lowers its V_DSAT by about 0.05 V in strong inversion, less as it nears weak inversion. MT is ten fingers of the 6/4 unit that the I_B sources MB and the bias copies in ina_cascodes also use, so their ratios come from one unit. A new unit changes the tail, the I_B sources and the reference diode together, and the common-centroid arrays of both OTAs and ina_cascodes in the drawn core with them.
-- A MTC of twice the width lowers its V_DSAT by about 0.03 V. With vcasp shared by the tail cascodes, the I_B cascodes and the subtraction mirror, the split between MT and MTC cannot be set for the tail alone.
-- vcm05 rises about 0.9 mV/K by design (doc/notes/bias.md), which lifts the leads by 0.05 V at 85 C. A flat vcm05 would give about 0.05 V back at ss_85c_1v6 but takes from the mirror at slow_cold, for which the input level was dropped to 0.5 V.
+vcasp's diode MP0 is now 1.6/6 instead of 1.2/6. The wider diode lowers its V_SG, so vcasp rises by 45 mV at slow_cold to 67 mV at fast_hot. Its drawn width is the only change to the layout, and signoff/ina.toml still ends SIGNOFF PASS.
 
-Each of these is a size or bias change in the drawn core after drawing, with a full rerun of the corners, mismatch and recovery records, and none reaches 0.2 V on its own at ss_85c_1v6. The channel meets every row at ss_85c_1v6 and ss_m20c_1v6_rc_low with the cascode at the edge (doc/records/corners.md): PSRR there is the least of all corners and crossings (91.6 dB). The cost shows in the common-mode rejection: 30 fixed-seed samples of the cmrr bench at ss_85c_1v6 (`signoff sim signoff/kapcuffamp.toml cmrr --corner ss_85c_1v6 --samples 30 -j 3`, extracted core) give 72.2 dB at worst (sample 6) and 83.3 dB median, against 81.7 dB worst and 92.3 dB median for the same seeds at tt in the sign-off run (`signoff run signoff/kapcuffamp.toml -j 8`). The specification holds the CMRR at 27 C only, and 72.2 dB still meets both its limit (58 dB) and the stretch row (66 dB) there. The item stays open.
+| Corner | vcasp, 1.2/6 (V) | vcasp, 1.6/6 (V) | Least margin, 1.2/6 (mV) | Least margin, 1.6/6 (mV) |
+|---|---|---|---|---|
+| tt | 0.887 | 0.942 | 112.4, MM1 | 68.0, MM1 |
+| slow_cold | 0.617 | 0.661 | 103.6, MTC | 70.6, MM1 (MT 74.6) |
+| fast_hot | 1.143 | 1.210 | 112.6, MM1 | 57.7, MM1 |
+| ss_85c_1v6 | 0.634 | 0.701 | 4.3, MTC | 57.6, MTC (MT 96.5, MM1 63.9) |
+| ff_85c_1v6_rc_high | 0.824 | 0.883 | 107.3, MM1 | 59.4, MM1 |
+
+The figures are ina_margin_mv on the extracted core from `signoff sim signoff/kapcuffamp.toml ac stab headroom --corner C -j 2`, one corner a command. Each least margin holds with ina_out at its level and moved either way, since neither the tail nor MM1 sees ina_out.
+
+### Attempts
+
+| Attempt | Change | Netlist | ina_margin_mv at tt, slow_cold, fast_hot, ss_85c_1v6, ff_85c_1v6_rc_high | Result |
+|---|---|---|---|---|
+| 1 | MP0 1.5/6 | schematic (`signoff sim signoff/kapcuffamp.toml headroom --schematic`) | 78.9, 81.6, 68.3, 46.1, 68.4 | missed at ss_85c_1v6, MTC |
+| 2 | MP0 1.6/6, drawn | extracted | 68.0, 70.6, 57.7, 57.6, 59.4 | met |
+
+The schematic and the extraction give the same margin to within 0.03 mV at ss_85c_1v6 with the 1.2/6 diode (4.26 and 4.29 mV), so attempt 1 was judged on the schematic. In it vcasp rose by 36 mV (slow_cold) to 53 mV (ss_85c_1v6), but MTC at ss_85c_1v6 gained only 42 mV, because its V_SG falls as its source moves towards vdd (in attempt 2 by 18 mV of a 66 mV rise, 12 mV of it from the body effect). Attempt 2 takes the width at which MTC at ss_85c_1v6 and MM1 at fast_hot come out nearly equal, scaled from the shifts of attempt 1.
+
+### Other rows
+
+Each cell gives a channel figure on the extracted core with the 1.2/6 diode, then with the 1.6/6 one, from the same commands, and the CMRR from `signoff sim signoff/kapcuffamp.toml cmrr --corner tt --samples 30 -j 2`.
+
+| Figure | tt | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|
+| gain at 1 kHz (dB) | 60.074 / 60.078 | 60.115 / 60.122 | 60.127 / 60.122 | 60.083 / 60.080 |
+| f_lp (kHz) | 15.52 / 15.51 | 20.69 / 20.69 | 16.31 / 16.31 | 12.44 / 12.44 |
+| pm_ina, common-mode loop (deg) | 70.22 / 70.38 | 62.79 / 62.90 | 66.57 / 66.86 | 72.95 / 73.13 |
+| differential loop margin (deg) | 84.56 / 84.49 | 82.96 / 82.95 | 84.33 / 84.31 | 86.69 / 86.64 |
+| pm_gain, pm_buffer, pm_ref (deg) | unchanged within 0.02 | | | |
+| CMRR, worst of 30 samples (dB) | 82.49 / 82.71 (sample 28) | | | |
+
+The median CMRR of the 30 samples went from 91.35 to 91.71 dB. At slow_cold the ac and stab benches give no value before or after the change, because the channel's operating point there falls back to a transient. With a nodeset of the leads at 0.5 V and 1000 iterations added to the ac bench for a trial run only, the gain at slow_cold was 60.02 dB before and 60.00 dB after, and f_lp 11.79 kHz both times. The stab bench did not converge at slow_cold with the same aids.
+
+What would raise the margin further is a change of the mirror rather than of vcasp. MM1 and MM2 at 12/8 run at a V_DSAT of 0.33 to 0.38 V at 85 C. Wider lower devices give MM1 back what vcasp took while the cascode MM3, which gained about as much as MM1 lost, gives up the same. vcasp could then rise further for MTC until MT at slow_cold sets the limit, which the shifts above put near 68 mV for both. It changes the mirror's common-centroid rows in the drawn core and was not tried.
 
 ## Not run
 
-No transient, PSRR or THD run of the INA alone was made; the channel benches run the INA only inside the whole channel. make recovery sweeps one lead_bias element at three gmin values. Since the core was drawn, every channel row runs with the extracted ina_open, while the block benches of benches/blocks/ still run the INA's schematic. make crossings runs the channel benches at the five sign-off corners and four more crossings without mismatch. Mismatch was run on the channel in make mismatch (cmrr, 300 samples at tt; tran and thd, 30 samples at slow_cold and fast_hot) and on the cmrr bench at ss_85c_1v6 (30 samples); the stab bench was not run with mismatch.
+No transient, PSRR or THD run of the INA alone was made; the channel benches run the INA only inside the whole channel. make recovery sweeps one lead_bias element at three gmin values. Since the core was drawn, every channel row runs with the extracted ina_open, while the block benches of benches/blocks/ still run the INA's schematic. make crossings runs the channel benches at the five sign-off corners and four more crossings without mismatch, and was not rerun with vcasp's diode at 1.6/6, so the crossings have no margin after the change (ss_m20c_1v6_rc_low had 41.5 mV on MTC in the corners record). Mismatch was run on the channel in make mismatch (cmrr, 300 samples at tt; tran and thd, 30 samples at slow_cold and fast_hot) and on the cmrr bench at ss_85c_1v6 (30 samples); the stab bench was not run with mismatch.

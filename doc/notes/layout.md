@@ -28,14 +28,14 @@ Each OTA sits on its own p-tap ring, with an n-well ring on vdd around its p dev
 
 ## Figures
 
-From `make core` and `signoff run signoff/ina.toml -j 2` on this tree, which ended SIGNOFF PASS (extracted layout; the ina_stab bench on the extracted ina_open, settle_hi held at 0 V).
+From `make core` and `signoff run signoff/ina.toml -j 2` on this tree, which ended SIGNOFF PASS (extracted layout; the ina_stab bench on the extracted ina_open, settle_hi held at 0 V). The run was repeated after vcasp's diode MP0 was widened from 1.2 to 1.6 um (INA note, section Headroom). Only pm_ina_dm moved, by at most 0.37 degrees, and the ina_stab operating point falls back to a transient at tt and slow_cold with either width.
 
 | Figure | Value |
 |---|---|
 | Area (bounding box) | 60,294 um2, 404.1 um by 149.2 um |
 | DRC, LVS, extraction | DRC no violation (KLayout deck and Magic's rules; density and antenna rules not run), LVS 102 devices and 13 ports match, extraction 4,772 fF of wiring and no resistors |
 | Wiring capacitance, all nets | 4,772 fF |
-| pm_ina_dm, differential follower loop (deg) | 84.55 at tt, 86.24 at slow_cold, 84.30 at fast_hot, 84.72 at ss_85c_1v6, 87.59 at ff_85c_1v6_rc_high, against the row's 55 |
+| pm_ina_dm, differential follower loop (deg) | 84.57 at tt, 86.61 at slow_cold, 84.32 at fast_hot, 84.72 at ss_85c_1v6, 87.49 at ff_85c_1v6_rc_high, against the row's 55 |
 
 Extracted wiring capacitance on the nets of the signal path, summed from the extracted netlist of that run: x_p 375 fF and x_n 376 fF, the Miller nulling nodes xota_*_z 358 fF, the load diodes xota_*_d2 244 fF, ib 227 fF, the first-stage outputs xota_*_o1 203 fF, vcasp 195 fF, lead_p 177 fF and lead_n 153 fF, fb_p and fb_n 135 fF, vcasn 123 fF, copy_p 121 fF, ina_out 76 fF, vcm05 67 fF, the middle nodes xlead_mid_p and xlead_mid_n 21 fF each (mostly their n-wells to the substrate) and settle_hi 12 fF. Each is the total of the extracted capacitors on that net, to ground and to the other nets. The schematic carried an estimate of 30 fF on each of these nets before the drawing, which is two to twelve times too small. Of the 31.6 fF between vcm05 and vdd, about 26.6 fF is the bottom of the isolated p-well over the deep n-well. The INA's estimated wire loads are removed from the schematics; the 30 fF estimates on the leads and ina_out now stand in kapcuffamp_open for the wiring between blocks, which is not drawn.
 
