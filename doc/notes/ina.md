@@ -131,4 +131,4 @@ What would raise the margin further is a change of the mirror rather than of vca
 
 ## Not run
 
-No transient, PSRR or THD run of the INA alone was made; the channel benches run the INA only inside the whole channel. make recovery sweeps one lead_bias element at three gmin values. Since the core was drawn, every channel row runs with the extracted ina_open, while the block benches of benches/blocks/ still run the INA's schematic. make crossings runs the channel benches at the five sign-off corners and four more crossings without mismatch, and was not rerun with vcasp's diode at 1.6/6, so the crossings have no margin after the change (ss_m20c_1v6_rc_low had 41.5 mV on MTC in the corners record). Mismatch was run on the channel in make mismatch (cmrr, 300 samples at tt; tran and thd, 30 samples at slow_cold and fast_hot) and on the cmrr bench at ss_85c_1v6 (30 samples); the stab bench was not run with mismatch.
+No transient, PSRR or THD run of the INA alone was made; the channel benches run the INA only inside the whole channel. make recovery sweeps one lead_bias element at three gmin values. Since the core was drawn, every channel row runs with the extracted ina_open, while the block benches of benches/blocks/ still run the INA's schematic. make crossings runs the channel benches at the five sign-off corners and four more crossings without mismatch, and was not rerun with vcasp's diode at 1.6/6, so the corners record is older than the change. Only the headroom bench was run at the four crossings, on the schematic (`signoff sim benches/corners/crossings.toml headroom --schematic --corner ff_85c_1v6,ss_m20c_2v0,ss_m20c_1v6_rc_low,ff_m20c_2v0 -j 2`): 56.0 mV at ff_85c_1v6, 76.0 mV at ss_m20c_2v0, 71.8 mV at ss_m20c_1v6_rc_low (41.5 mV on MTC in the corners record) and 67.4 mV at ff_m20c_2v0, each on MM1. Mismatch was run on the channel in make mismatch (cmrr, 300 samples at tt; tran and thd, 30 samples at slow_cold and fast_hot) and on the cmrr bench at ss_85c_1v6 (30 samples); the stab bench was not run with mismatch.
