@@ -3,8 +3,8 @@
 .subckt gain_stage_open in out vref06 vdd vss ib release_hi release_lo sum ota_inn
 xota vref06 ota_inn out vdd vss ib gain_ota
 xcaps in sum out gain_caps
-xfb sum out vss fb_pseudo
-xsw sum out vref06 release_hi release_lo vdd gain_switch
+xfb sum out vss well_a fb_pseudo
+xsw sum out vref06 release_hi release_lo vdd well_a gain_switch
 Cw_sum sum vss 30f
 .ends gain_stage_open
 
