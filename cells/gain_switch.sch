@@ -23,8 +23,8 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=sum}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=release_lo}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=sum}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vref06}
-C {sky130_fd_pr/diode.sym} 600 0 0 0 {name=DPW model=diode_pw2nd_05v5 area=3.6e-11 perim=2.4e-05 spiceprefix=X}
-T {p-well on vref06 to the deep n-well on vdd} 640 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/diode.sym} 600 0 0 0 {name=DPW model=diode_pw2nd_05v5 area=42 perim="26 rs_int=0" spiceprefix=X}
+T {p-well on vref06 to the deep n-well on vdd, 6 x 7 um estimate in um2 and um; rs_int=0 as in the kit's esd diodes} 640 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vref06}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -9,4 +9,6 @@ xres x_p x_n ina_out vref06 ina_res
 
 .subckt ina lead_p lead_n ina_out vref06 vcm05 vdd vss ib settle_hi
 xopen lead_p lead_n ina_out vref06 vcm05 vdd vss ib settle_hi x_p x_p x_n x_n ina_open
+* p-well of S_L on vcm05 to its deep n-well on vdd; ina_open holds no device for it, since Magic extracts none
+xdpw vcm05 vdd sky130_fd_pr__diode_pw2nd_05v5 area=216.7 perim=62.95 rs_int=0
 .ends

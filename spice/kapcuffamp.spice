@@ -14,6 +14,9 @@ xservo sense vref06 x_p x_n vdd vss ib_servo settle_hi settle_lo band_hi band_lo
 xgain ina_out gain_out vref06 vdd vss ib_gain release_hi release_lo sum ota_inn gain_stage_open
 xbuf gain_out out vdd vss ib_buf buf_fb buffer_open
 
+* p-well of S_L on vcm05 to its deep n-well on vdd; ina_open holds no device for it, since Magic extracts none
+xdpw_lead vcm05 vdd sky130_fd_pr__diode_pw2nd_05v5 area=216.7 perim=62.95 rs_int=0
+
 * wiring between blocks
 cw_lead_p inp vss 30f
 cw_lead_n inn vss 30f
