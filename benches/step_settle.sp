@@ -5,6 +5,10 @@ vdd vdd 0 {vdd}
 vsp sp 0 dc 0 pwl(0 0 1m 0 1.001m 25m)
 vsn sn 0 dc 0 pwl(0 0 1m 0 1.001m -25m)
 
+* gear integration: the release edge falls inside one time step, where the trapezoidal rule rings and
+* pumps charge through the switches, so the release step would follow the step size
+.option method=gear
+
 .control
 op
 write op.raw
