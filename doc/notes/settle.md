@@ -54,29 +54,45 @@ From benches/blocks/control_block.sp, made with `signoff sim benches/blocks/bloc
 | Static current beside ib, settle low (nA) | 34 | 30 | 75 | 31 | 55 |
 | Mean current beside ib, 10 ms after settle falls (nA) | 98 | 43 | 237 | 65 | 99 |
 
-The static current is mostly the 31 nA of the divider, which follows the bias current. The gain stage's output step when S_G opens is in doc/notes/gain_stage.md (below 0.2 mV at every corner), and the release delay measured there through the gain stage agrees with this table.
+The static current is mostly the 31 nA of the divider, which follows the bias current. The gain stage's output step when S_G opens is in the gain stage note (below 0.8 mV at every corner), and the release delay measured there through the gain stage agrees with this table.
 
 ## In the channel
 
-S_L is the leaf lead_switch: two nfet_01v8 of 4/0.5 from each lead to vcm05 in one isolated p-well whose body is vcm05, with the p-well to deep n-well junction (diode_pw2nd_05v5, an estimated 12 um x 9 um well) from vcm05 to vdd. It sits beside the drawn INA core, whose own lead_bias is still one pfet_01v8 per lead. The channel benches drive settle and band from pulse sources with 10 ns edges through 100 Ohm and print both leads against vcm05 and the summing node against vref06 at their operating point.
+S_L sits in the drawn INA core: two nfet_01v8 of 4/0.5 from the leads to vcm05 in one p-well on vcm05 over a deep n-well on vdd. Magic's extraction makes no device of the p-well to deep n-well junction, so the diode stands beside the core in kapcuffamp_open (and in the ina wrapper for the block benches) as diode_pw2nd_05v5 from vcm05 to vdd with the drawn 216.7 um2 and 62.95 um. The channel benches drive settle and band from pulse sources with 10 ns edges through 100 Ohm and print both leads against vcm05 and the summing node against vref06 at their operating point.
 
-`signoff run signoff/kapcuffamp.toml -j 7` (extracted INA core, the rest from schematics) gave these project rows. The power-up and step times are short because S_G holds out at its rest level from the first microseconds of settle.
+`signoff sim signoff/kapcuffamp.toml ac stab stab_modes powerup step_settle --corner CORNER -j 2` (extracted INA core, the rest from schematics, one corner a run) gave these project rows. The power-up and step times are short because S_G holds out at its rest level from the first microseconds of settle.
 
 | Row | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| powerup_low (ms) | 0.011 | 0.013 | 0.010 | 0.012 | 0.013 |
-| step_settle_low (ms) | 0.14 | 0.18 | not settled | 0.19 | 0.18 |
-| out against rest 15 ms after the step (mV) | 0.4 | 7.5 | -12.5 | -6.9 | -4.9 |
+| powerup_low (ms) | 0.011 | not measured | 0.010 | 0.012 | 0.013 |
+| step_settle_low (ms) | 0.14 | not measured | 0.11 | 0.19 | 0.18 |
+| out against rest 15 ms after the step (mV) | -2.1 | not measured | 0.3 | 0.4 | 0.0 |
+| out against rest 20 ms after power-up (mV) | -1.7 | not measured | 0.8 | 0.5 | 0.2 |
 | pm_vcm (deg) | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
-| pm_gain_settle (deg) | 79.0 | 80.4 | 76.4 | 77.4 | 81.3 |
+| pm_gain_settle (deg) | 79.0 | 80.4 | 76.3 | 77.3 | 81.2 |
 
-At fast_hot, out stays at its rest level until S_G opens (about 6.5 ms) and then drifts down by 12.5 mV over the next 9 ms while sum stays on vref06, so the charge on C_f changes after the release. The cause was not found in this run. The release step alone, measured on gain_settle with the gain stage at rest, is under 0.2 mV, which suggests that the drift comes from the step's history (the INA or the electrode networks after the overload) rather than from S_G's charge; no run has yet shown which. The row stays open in signoff/pending.
+At slow_cold the operating point of every channel bench with a settle-low operating point fails (gmin stepping and source stepping fail and the transient fallback leaves the leads near 0 V and out at the rail), so powerup_low and step_settle_low are not measured there. The tree before these changes fails in the same way at slow_cold in ac, stab, stab_modes, powerup and step_settle with the extracted core, while the schematic core converged. The gain stage's loop is closed at DC only through the stack, whose conductance at slow_cold is below gmin, and a 1 TOhm resistor from sum to out in a test deck makes the operating point converge, where 100 TOhm does not. Any change at the stack or at vref06 (the well diode alone, or a clear switch) moves the schematic case across the same edge. Nodesets on the leads, the stack and sum, itl1, gminsteps, pivtol and KLU did not help.
+
+### Release after an overload
+
+The fast_hot failure came from charge left on the inner nodes of fb_pseudo by the overload before settle rises. For the 0.1 ms between the step and settle, out sits at the 2 V rail and sum is pulled to 0.28 V, so 1.7 V lies across the stack and its inner nodes follow it (well_a 0.79 V, middle 1.14 V, well_b 1.65 V at 1.05 ms). When S_G closes, both ends return to vref06, but an n-well node (well_a, well_b) that stands above its neighbours can discharge only through a reversed drain junction, at no more than its saturation current, and the p+ node between them follows it. The three nodes were still 64 to 75 mV above sum when S_G opened at 7 ms. After that, the part of the charge that leaves well_a through Mpr1 flows into sum and is integrated on C_f, at about 0.24 pA (2.4 mV/ms on 100 fF) at fast_hot, so out fell by 12.5 mV in 9 ms. Gear integration gives the same drift (-12.5 mV), as does a 1 us trapezoidal step at ss_85c_1v6 (-6.9 mV). At 27 C and below the junction current is too small to move out within the run. A step of the other sign leaves an n-well node low, where its neighbours' junctions conduct forward and refill it, so it moved out by only 1.3 mV at fast_hot.
+
+MCA in gain_switch, an nfet_01v8 of 0.42/0.15 in S_G's p-well, now ties well_a to out while release_hi is high. While S_G is closed the charge of middle and well_b also drains into well_a, and out, held by the gain OTA, takes it. MCA opens with S_G. Its channel charge goes to out and well_a, and the part on well_a returns slowly through the stack. Its junction on well_a to the p-well on vref06 shunts the stack's middle at DC, which lowers f_hp by 42 % (2.79 to 1.61 Hz at fast_hot, 6.5 to 3.5 mHz at tt in the channel ac bench). Gain, f_lp, noise and PSRR are unchanged, THD moves by less than 0.001 percentage points and pm_gain_settle by 0.05 degrees.
+
+The step_settle bench integrates with Gear. The release edge of the control cell falls inside one time step, and with the trapezoidal rule the nodes ring from step to step after it and pump charge through the switches into sum and the stack's floating nodes. The same circuit then gave -28.8 mV at ss_85c_1v6 and -12.8 mV at ff_85c_1v6_rc_high with the bench's 20 us step limit, and +0.3 mV with a 1 us limit or with Gear. The design before the change gives the same figures with either method (-12.5 mV at fast_hot, -7.1 mV at ss_85c_1v6). The powerup bench still uses the trapezoidal rule.
+
+The rest level that step_settle and powerup compare against is the operating point of out, which at tt and below rests on conductances of 1e-15 S and less, near the solver's resolution. At tt it lies 2.2 mV above sum (1.7 to 2.1 mV with vntol 1e-9 or 1e-12, abstol 1e-17 or 1e-20, or KLU), and this is the -2.1 mV at the end of the step run, since S_G leaves out within 0.1 mV of sum. In the design before the change the same figure read 3.0 mV with the default options and 0.7 to 3.3 mV with the others, so the rest level at tt is known only to a few millivolts.
 
 ## Failures and fixes
 
 - With CD of 42 um x 42 um the delay was 4.48 ms at tt. 44 um x 44 um gives 4.90 ms and keeps every corner between 4.15 and 6.03 ms.
 - With L = 0.15 um in the pin inverters the static current reached 327 nA at fast_hot and 167 nA at ff_85c_1v6_rc_high, from the short devices' leakage. L = 0.5 um brings it to 75 and 55 nA.
+- step_settle_low was not settled at fast_hot: out 12.5 mV below rest 15 ms after the step, and 6.9 mV and 4.9 mV at the two crossings, from the charge left on the stack (Release after an overload). Three design attempts followed, each run with `signoff sim signoff/kapcuffamp.toml step_settle powerup --corner CORNER`.
+  1. Clear switches on well_a and well_b to out (two nfet_01v8 of 0.42/0.15 on release_hi). Out against rest at the end of step_settle was -1.03 mV at tt, 0.85 mV at fast_hot, 0.56 mV at ss_85c_1v6 and -0.07 mV at ff_85c_1v6_rc_high, but powerup at tt ended 13.3 mV from rest. A step of +14.4 mV at the release came from the 20 us time step of the trapezoidal powerup bench (0.42 mV with a 1 us step), with middle stuck 0.2 V low since power-up.
+  2. Clear switches on all three inner nodes. Step and power-up were within 5.3 mV at the four corners that converge, but the three junctions to vref06 cut the stack's conductance about five times. In gain_block f_hp fell from 3.08 to 0.54 Hz at fast_hot, and at slow_cold below the 0.1 mHz start of the sweep, where it was not measured. The ac bench starts at the same frequency, so the f_hp row would fail there once slow_cold converges.
+  3. One clear switch on well_a (kept), with the step_settle bench on Gear integration and the well diodes in. Out against rest at the end is -2.1, 0.3, 0.4 and 0.0 mV at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high, and f_hp falls by 42 %. On the trapezoidal bench the same circuit read -28.8 mV at ss_85c_1v6, which led to the change of integration method.
+- With the well diodes typed in um2 and um, the step_settle transient ran past ten minutes. diode_pw2nd_05v5 carries a series resistance of 0.98 nOhm um2, about 25 pOhm for a 36 um2 well, and ngspice gives it an internal node that it cannot resolve: the diode's terminal current came out in steps of 1.9 uA, vref06 jumped by several millivolts from step to step, and the time step collapsed. Both diodes now set rs_int=0, as the kit's own ESD diodes do. The kit's diode_pw2dn, which models this junction, has a fixed 0.9 nOhm and the same fault, so diode_pw2nd_05v5 stands in. It overstates the junction's leakage (25 pA for 36 um2 at fast_hot) and its capacitance (about 0.75 fF/um2 against the extracted 0.12 fF/um2), both on driven nodes. Its breakdown at 14 V is far from the 1.5 V across it.
 
 ## Not run
 
-Mismatch was not run. The ratio of I_D rests on two 32:1 mirrors in weak inversion, so its spread over samples is unknown, and the delay margin to the 3 ms and 7.5 ms bounds (1.15 ms and 1.47 ms) must cover it. No bench drives settle with a pulse shorter than the delay or toggles band while settle is low. The loads on settle_hi and settle_lo stand in for the servo's switches, which were not sized when these runs were made.
+Mismatch was not run. The ratio of I_D rests on two 32:1 mirrors in weak inversion, so its spread over samples is unknown, and the delay margin to the 3 ms and 7.5 ms bounds (1.15 ms and 1.47 ms) must cover it. No bench drives settle with a pulse shorter than the delay or toggles band while settle is low. The electrode step of the other sign was run only in a deck of its own at fast_hot, where out ended 1.2 mV from rest. The loads on settle_hi and settle_lo stand in for the servo's switches, which were not sized when these runs were made.
