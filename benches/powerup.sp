@@ -5,6 +5,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vsp sp 0 dc 0
 vsn sn 0 dc 0
 
+* gear integration, as in step_settle: the release edge of S_G must not ring through the switches
+.option method=gear
+
 .control
 * the resting levels, settle low
 op
