@@ -23,14 +23,14 @@ write op.raw
 let level = v(xdut.vcm05)
 alterparam common = $&level
 
-* -100 mV to +100 mV in 4 mV steps, operating point and 1 kHz gain at each
+* -150 mV to +150 mV in 5 mV steps, operating point and 1 kHz gain at each
 * the loop counters live in the const plot, since every analysis makes its own plot current
 set appendwrite
 setplot const
-let points = 51
+let points = 61
 let index = 0
 while index < points
-  let offset = -0.1 + 0.004 * index
+  let offset = -0.15 + 0.005 * index
   alterparam offset = $&offset
   reset
   op

@@ -29,6 +29,7 @@ BLOCKS = {
     "gain_stage_open": "gain",
     "buffer_open": "buffer",
     "control": "control",
+    "servo_open": "servo",
 }
 BLOCK_TITLES = {"bias": "bias", "ina": "INA", "gain": "gain stage", "buffer": "buffer"}
 
@@ -52,6 +53,8 @@ UNSATURATED = {
     "gain_switch": {None: "switch"},
     "bias_core": {"xmsu1": "start-up", "xmsu2": "start-up", "xmsu3": "start-up"},
     "control": {None: "logic"},
+    "servo_int": {None: "off in band low"},
+    "servo_out": {None: "off in band low"},
 }
 
 # the schematic of the drawn INA core, which names the devices of its extraction
