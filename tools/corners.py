@@ -52,6 +52,7 @@ class Row:
     stretch: bool = False
     samples: int = 0
     locked: bool = False
+    at: dict = None
 
     @property
     def bench(self):
@@ -123,7 +124,7 @@ def _load(path, root, config, seen, top):
             config.rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"),
                                    spec.get("unit", ""), spec.get("about", ""), spec.get("corners"),
                                    bool(spec.get("stretch", False)), int(spec.get("samples", 0)),
-                                   path.name.endswith(".limits.toml")))
+                                   path.name.endswith(".limits.toml"), spec.get("at")))
         except KeyError as missing:
             raise RecordError(f"{path} has a row without {missing}") from None
     config.benches.extend(bench["name"] for bench in data.get("bench", []))

@@ -276,11 +276,13 @@ def read_results(config, values_path, report_path, run_folder):
             if entry["unit"] != row.unit:
                 raise DatasheetError(f"{values_path}: row {row.name} is in {entry['unit']}, {config.path} says "
                                      f"{row.unit}")
-            sample = re.fullmatch(r"(\S+) sample (\d+)", entry["where"])
+            # a row with parameters of its own (band high) names them after the corner
+            where = re.fullmatch(r"(\S+)(?: \w+=\S+)*(?: sample (\d+))?", entry["where"])
+            corner, sample = (where.group(1), where.group(2)) if where else (entry["where"], None)
             if sample:
-                samples.setdefault(sample.group(1), {})[int(sample.group(2))] = entry["value"]
-            elif entry["where"] in corners:
-                values[entry["where"]] = entry["value"]
+                samples.setdefault(corner, {})[int(sample)] = entry["value"]
+            elif corner in corners:
+                values[corner] = entry["value"]
             else:
                 raise DatasheetError(f"{values_path}: row {row.name} at unknown corner '{entry['where']}'")
         for corner, found in samples.items():
@@ -305,7 +307,7 @@ def read_results(config, values_path, report_path, run_folder):
                 raise DatasheetError(f"row {row.name} is met in {report_path} but beyond its limit at "
                                      f"{', '.join(beyond)} in {values_path}")
         elif not values:
-            values = figures_from_logs(Path(run_folder) / "spec" / row.bench, row.quantity, expected)
+            values = figures_from_logs(Path(run_folder) / "spec" / row.bench, row.quantity, expected, row.at)
             from_logs = bool(values)
 
         ran = (Path(run_folder) / "spec" / row.bench).is_dir()
@@ -325,11 +327,12 @@ def read_results(config, values_path, report_path, run_folder):
     return results, report
 
 
-def figures_from_logs(folder, quantity, corners):
+def figures_from_logs(folder, quantity, corners, at=None):
     """A row's figure read from each corner's post.log, for rows that signoff left out of values.csv."""
     values = {}
+    suffix = "".join(f"_{name}_{value}" for name, value in (at or {}).items())
     for corner in corners:
-        log = Path(folder) / corner / "post.log"
+        log = Path(folder) / f"{corner}{suffix}" / "post.log"
         if not log.is_file():
             continue
         figures, _ = figure_log(log)
