@@ -60,7 +60,7 @@ From benches/blocks/bias_block.sp and benches/blocks/bias_ref.sp, schematic with
 | vref06 follower phase margin (deg) | 71.6 | 74.1 | 67.6 | 70.6 | 72.5 |
 | vref06 follower unity-gain frequency (MHz) | 2.1 | 1.6 | 2.9 | 2.2 | 1.7 |
 
-vcm_ota from benches/blocks/vcm_block.sp (power-up with settle high, both electrodes of 1 kOhm and 100 nF from 0 V, lead_bias and lead_switch on vcm05) and benches/blocks/vcm_stab.sp (Tian's double injection at the vcm_inn break, with S_L closed onto the electrodes and with S_L open).
+vcm_ota from benches/blocks/vcm_block.sp (power-up with settle high, both electrodes of 1 kOhm and 100 nF from 0 V, lead_bias with its switches S_L on vcm05) and benches/blocks/vcm_stab.sp (Tian's double injection at the vcm_inn break, with S_L closed onto the electrodes and with S_L open).
 
 | Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
@@ -90,4 +90,4 @@ R_S returns to vss and there is no rs_lo net. The supply figure counts the 6 uA 
 
 ## Not run
 
-No .noise of the bias, vref06 or vcm05 was run, and nothing checks vref06 under a large-signal load step. vcm_ota sinks only through MS (4 uA at most), so leads held above vcm05 while settle is high return slowly; no bench drives the leads above vcm05. Mismatch was not rerun with vcm_ota. and nothing checks vref06 under a large-signal load step. Mismatch was run at tt only.
+No .noise of the bias, vref06 or vcm05 was run, and nothing checks vref06 under a large-signal load step. vcm_ota sinks only through MS (4 uA at most), so leads held above vcm05 while settle is high return slowly; no bench drives the leads above vcm05. Mismatch of the bias was run at tt only, before vcm_ota, and was not rerun with it.

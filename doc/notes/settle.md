@@ -2,7 +2,7 @@
 
 The control block turns the two 1.8 V CMOS pins, settle and band, into the complementary levels that drive the switches, and times the release of S_G. It holds no clock and no logic beyond inverters and one Schmitt trigger.
 
-Each pin passes through two inverters. settle_lo is the complement of settle and drives the reset of the delay and the servo's switches, and settle_hi follows settle and drives S_L (two W/L = 4/0.5 gates in lead_switch) and the servo's switches. band_lo and band_hi are made in the same way. The inverters use L = 0.5 um, which keeps their leakage at fast_hot low and still switches 100 fF within 6 ns.
+Each pin passes through two inverters. settle_lo is the complement of settle and drives the reset of the delay and the servo's switches, and settle_hi follows settle and drives S_L (two W/L = 4/0.5 gates in lead_bias) and the servo's switches. band_lo and band_hi are made in the same way. The inverters use L = 0.5 um, which keeps their leakage at fast_hot low and still switches 100 fF within 6 ns.
 
 release_hi closes S_G with settle and opens it about 5 ms after settle falls. The delay capacitor CD (cap_mim_m3_1, 44 um x 44 um, about 3.9 pF) on the net ramp is held at vdd by the PMOS MR while settle is high. When settle falls, MR turns off and MK discharges ramp with about 1 nA. A six-transistor Schmitt trigger senses ramp, and release_hi is its output through one inverter, with release_lo one inverter later. The delay is
 
