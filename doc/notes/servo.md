@@ -176,6 +176,24 @@ The fast corner is read 3 dB below the gain at 100 kHz, which lies 0.8 dB under 
 - Raising the sink degeneration to 0.15 V without moving vcn left MS1 and MS2 with 53 mV across them at slow_cold, in triode, and the noise share rose to 1.53 uVrms at tt and 1.84 at slow_cold. RCB at 400 um puts the sink drains at 0.29 V.
 - In band low at fast_hot, MSW (L = 0.5) leaked 73 nA with ib near vss, and the off tails leaked 7 to 14 nA a side into x_p and x_n through the pair and MC1, MC2 (22 nA in the first cut). MSW at L = 2 and MSP, MSN holding the pair sources at vss bring the current into the x nodes to 60 pA.
 
+## In the channel
+
+kapcuffamp_open places servo_open with sense on ina_out (broken there in the stab_modes bench), ib from the core's ib_servo, and the control cell's settle_hi, settle_lo, band_hi and band_lo. The band-high rows of signoff/kapcuffamp.toml run the locked benches with the band pin high. From one `signoff run signoff/kapcuffamp.toml -j 6` on this tree (extracted INA core, the servo and the other blocks from their schematics, gmin 1e-14):
+
+| Row, band high | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|
+| f_hp_high (Hz, 100 to 250) | 154.8 | 110.4 | 213.0 | 160.6 | 127.5 |
+| gain_corners_high (dB) | 59.99 | 59.98 | 59.94 | 60.02 | 60.03 |
+| f_lp_high (kHz) | 15.9 | 11.9 | 21.7 | 16.7 | 12.7 |
+| input_range_high (mV, lesser edge) | 95.1 | 80.1 | 85.4 | 105.6 | 95.1 |
+| pm_servo (deg, worse of band edge and fast mode) | 88.0 | 87.9 | 88.0 | 88.0 | 88.2 |
+| loop crossover, band edge and fast mode | 159 Hz, 6.3 kHz | 112 Hz, 5.4 kHz | 223 Hz, 7.5 kHz | 166 Hz, 6.5 kHz | 131 Hz, 4.6 kHz |
+| pm_ina_servo (deg) | 70.9 | 77.0 | 62.0 | 66.8 | 71.8 |
+| psrr_high (dB) | 86.0 | 85.3 | 86.5 | 83.8 | 84.8 |
+| thd_high (%) | 0.027 | 0.023 | 0.037 | 0.027 | 0.043 |
+
+At tt the input noise is 3.88 uVrms in band high against 3.69 in band low, and the noise bench gives the servo's devices 1.08 uVrms of it. The supply current at tt is 119.6 uA in band high against 84.0 in band low. The worst CMRR of the 30 fixed-seed samples at tt is 78.1 dB in band high against 82.8 in band low. The crossed-servo fault (tests/faults/servo_crossed.patch) rails ina_out and is caught by main_corners_high, where the transient gain reads about -45 dB.
+
 ## Not run
 
-Mismatch was not run, so neither the spread of the current into x_p and x_n (a few tenths of a uA a sigma are expected from the tail and sink mismatch, about 3 degrees of common-mode margin each) nor the offset of the integrator was simulated. No channel bench (stab_modes, step_settle, powerup, noise in band high) was run with the servo. The integrator's common-mode loop margin, the noise breakdown and the gmin check come from own decks, not from committed benches. The crossings beyond the five sign-off corners were not run. The servo is not drawn and carries estimated wire loads (10 fF on internal nodes, 30 fF on the nets between its two cells).
+Mismatch was not run, so neither the spread of the current into x_p and x_n (a few tenths of a uA a sigma are expected from the tail and sink mismatch, about 3 degrees of common-mode margin each) nor the offset of the integrator was simulated. The integrator's common-mode loop margin, the noise breakdown and the gmin check come from own decks, not from committed benches. The crossings beyond the five sign-off corners were not run. The servo is not drawn and carries estimated wire loads (10 fF on internal nodes, 30 fF on the nets between its two cells).
