@@ -1055,6 +1055,10 @@ def write(inputs, root, images):
     record = inputs.corners_record
     out("## Corners, crossings and headroom")
     out("")
+    out("The records below were made before the settle and servo circuits and before the vcasp diode was widened. "
+        "Where a sign-off row gives the same figure (ina_margin, input_range_high and the recovery rows), the row "
+        f"of {channel_run} above stands for the present circuit.")
+    out("")
     worst_rows = record.table("Worst case of each row", ["Row", "Worst", "At", "Crossing"])
     crossing = [entry for entry in worst_rows if "yes" in entry["Crossing"]]
     record_corners = record.table("Corners", ["Corner", "Kind", "Supply (V)"])
@@ -1206,6 +1210,7 @@ def write_changes(lines, inputs, channel_run, corners):
     supplies = {entry["Corner"]: entry["Supply (V)"] for entry in record.table("Corners", ["Corner", "Supply (V)"])}
     f_hp = result_of(inputs, "f_hp")
     current = result_of(inputs, "supply_current")
+    margin = result_of(inputs, "ina_margin")
     constants = {entry["Corner"]: entry for entry in recovery.table(
         "lead_bias element against voltage", ["Corner", "+0 mV"], index=1)}
     fast_levels = recovery_levels(inputs.mismatch_record, "fast_hot")
@@ -1243,10 +1248,9 @@ def write_changes(lines, inputs, channel_run, corners):
          "slow_cold.",
          f"The leads sit at {level('tt', 'lead_p_v'):.3f} V at tt, {level('slow_cold', 'lead_p_v'):.3f} V at "
          f"slow_cold and {level('ss_85c_1v6', 'lead_p_v'):.3f} V at ss_85c_1v6 ({channel_run}), since vcm05 rises "
-         f"with temperature. The least INA signal-path margin is {margin_text(headroom['tt'])} at tt and "
-         f"{margin_text(headroom['slow_cold'])} at slow_cold, and the tail cascodes are left with "
-         + words([f"{headroom[corner].split(',')[0]} at {corner}" for corner in under_corners if corner in headroom])
-         + f" ({record.cite()}, on the schematic operating point)."),
+         f"with temperature. The least INA signal-path margin is {number(margin.values['tt'], 3)} mV at tt and "
+         f"{worst_text(margin)}, against the row's {margin.row.minimum:g} mV, after the vcasp diode was widened for "
+         f"it ({channel_run}, row ina_margin)."),
         ("Pseudo-resistors that leak when hot",
          "The leads and the gain stage's feedback are biased through MOS-bipolar pseudo-resistors, whose "
          "resistance at 85 C is set by junction leakage and falls by orders of magnitude.",
@@ -1259,15 +1263,14 @@ def write_changes(lines, inputs, channel_run, corners):
          f"{constants['tt']['+0 mV']} at tt ({recovery.cite()})."),
         ("1.8 V devices",
          "The kit's 1.8 V devices replace the original's 2.5 V process, and the channel must work from 1.6 V.",
-         "Every corner at which an INA signal-path device keeps less than 100 mV of saturation margin runs at "
-         + words(sorted({f"{supplies[corner]} V" for corner in under_corners}))
-         + f" ({words(under_corners)} in {record.cite()})."),
+         f"The least INA signal-path margin is {worst_text(margin)} ({channel_run}, row ina_margin), where the tail "
+         "and its cascode share what is left above the leads at 1.6 V."),
         ("Low-threshold input pairs",
          "The INA's input pairs are pfet_01v8_lvt, whose lower V_SG leaves room above the leads for the tail and "
          "its cascode at 1.6 V.",
          f"The pairs are large and carry most of the noise, {number(figure_value(noise, 'share_input_pairs_uvrms', noise_where), 3)} "
          f"of the {number(figure_value(noise, 'vn_in_uvrms', noise_where), 3)} uVrms at tt ({channel_run}, noise "
-         "bench), and the tail cascodes still run out of margin at the 1.6 V corners above."),
+         "bench), and the tail cascodes set the least margin at the 1.6 V corners above."),
         ("Gain split",
          f"The INA has a gain of -20 V/V and the gain stage -{gain_stage:g} V/V (C_in of {inputs.units['c_in']} "
          f"units over C_f of {inputs.units['c_f']}). The DC-coupled INA must keep its output in range with the "
