@@ -14,6 +14,11 @@ csp ap lead_p 100n
 rsn sn an 1k
 csn an lead_n 100n
 
+* 10 Gohm across each electrode capacitor, whose source sits at vcm05, gives the leads a dc level that
+* the solver finds; the lead pairs alone leave the operating point to the transient fallback at tt
+rdc_p ap lead_p 10g
+rdc_n an lead_n 10g
+
 xdut lead_p lead_n ina_out vref06 vcm05 vdd 0 ib 0 x_p fb_p x_n fb_n ina_open
 
 * breaks at both inverting inputs, closed at dc

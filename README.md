@@ -32,39 +32,56 @@ The host holds settle high for 10 ms after power-up, pulses it for about 2 ms af
 
 ## Results
 
-Last run: `signoff run signoff/kapcuffamp.toml -j 7` on this tree with the settle circuits (6 min 15 s with its three planted faults, all caught). It ended SIGNOFF FAIL because step_settle_low was not yet listed in signoff/pending, where it now stands beside f_hp_gmin. Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, vcm_ota, control, lead_switch, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). CMRR is the worst of 30 fixed-seed mismatch samples at tt in that run, and the worst of 300 in doc/records/mismatch.md (`make mismatch`, run before the settle circuits).
+Last run: `RUNLINE`. Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, vcm_ota, control, servo, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). Band low is the specification's architecture and carries the locked rows; band high repeats them as project rows with the servo on. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
 
-| Row | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
-|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.12 | 60.13 | 60.08 |
-| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | 60.07 | 60.02 | 60.11 | 60.13 | 60.08 |
-| High-pass corner (Hz) | at most 250 | 0.0064 | 0.00033 | 2.79 | 2.41 | 2.14 |
-| Low-pass corner (kHz) | at least 10 | 15.5 | 11.8 | 20.7 | 16.3 | 12.4 |
-| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 at tt (stretch 4); project row at every corner | 3.68 | 3.57 | 3.78 | 3.97 | 4.17 |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 58 (stretch 66) | 84.2 | | | | |
-| PSRR at 1 kHz (dB) | at least 50 | 91.8 | 91.1 | 92.0 | 90.0 | 90.4 |
-| THD at 0.5 Vpp out (%) | at most 1 | 0.013 | 0.015 | 0.035 | 0.009 | 0.040 |
-| Supply current at 1.8 V (uA) | at most 180 | 84.3 | | | | |
-| Phase margin, INA (deg) | at least 55 | 70.2 | 75.4 | 62.8 | 66.6 | 73.0 |
-| Phase margin, gain stage (deg) | at least 55 | 91.7 | 91.7 | 91.7 | 91.8 | 91.9 |
-| Phase margin, gain stage with S_G closed (deg), project row | at least 55 | 79.0 | 80.4 | 76.4 | 77.4 | 81.3 |
-| Phase margin, buffer with 5 pF (deg) | at least 55 | 83.3 | 84.9 | 81.0 | 82.6 | 84.2 |
-| Phase margin, vref06 follower (deg) | at least 55 | 77.0 | 79.7 | 73.4 | 75.9 | 78.2 |
-| Phase margin, vcm05 follower, worse of idle and settle (deg), project row | at least 55 | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
-| Bias start from a 10 us ramp (us) | at most 50 | 9.5 | 10.6 | 8.4 | 10.1 | 10.2 |
-| Power-up from 0 V to out within 10 mV, settle high 10 ms (ms), project row | at most 20 | 0.011 | 0.013 | 0.010 | 0.012 | 0.013 |
-| 50 mV step with a 2 ms settle pulse, out back within 10 mV (ms), project row | at most 10 | 0.14 | 0.18 | not settled (12.5 mV at 15 ms) | 0.19 | 0.18 |
-| f_hp shift at ten times lower gmin (%) | at most 2 | 4.4 | not measured | 0.09 | 0.09 | 0.09 |
-| Model gain against transistors (dB) | at most 0.5 | 0.017 | 0.004 | 0.026 | 0.016 | 0.008 |
-| Model midband gain (dB), project row | 58 to 62 | 60.09 | 60.03 | 60.14 | 60.14 | 60.09 |
+| Row | Limit | Band | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | low | 60.08 | 60.02 | 60.12 | 60.12 | 60.08 |
+|  |  | high | 59.99 | 59.98 | 59.94 | 60.02 | 60.03 |
+| Transient gain, 0.5 mVpp at 1 kHz (dB) | 59 to 61 at tt, 58 to 62 | low | 60.08 | 60.02 | 60.12 | 60.12 | 60.08 |
+|  |  | high | 59.99 | 59.98 | 59.94 | 60.02 | 60.03 |
+| High-pass corner (Hz) | at most 250; band high 100 to 250 | low | 0.00548 | 0.00189 | 1.61 | 1.37 | 1.22 |
+|  |  | high | 155 | 110 | 213 | 161 | 128 |
+| Low-pass corner (kHz) | at least 10 | low | 15.5 | 11.8 | 20.7 | 16.3 | 12.4 |
+|  |  | high | 15.9 | 11.9 | 21.7 | 16.7 | 12.7 |
+| Input-referred noise, 100 Hz to 10 kHz (uVrms) | at most 6 at tt (stretch 4); project row at every corner | low | 3.69 | 3.58 | 3.79 | 3.97 | 4.17 |
+|  |  | high | 3.88 |  |  |  |  |
+| PSRR at 1 kHz (dB) | at least 50 | low | 87.3 | 86.5 | 87.5 | 85.2 | 85.8 |
+|  |  | high | 86.0 | 85.3 | 86.5 | 83.8 | 84.8 |
+| THD at 0.5 Vpp out (%) | at most 1 | low | 0.013 | 0.014 | 0.034 | 0.010 | 0.040 |
+|  |  | high | 0.027 | 0.023 | 0.037 | 0.027 | 0.043 |
+| CMRR at 1 kHz, worst of 30 samples at tt (dB) | at least 58 (stretch 66) | | 82.8 | | | | |
+| same, band high | at least 58 | | 78.1 | | | | |
+| Supply current at 1.8 V (uA) | at most 180 | | 84.0 | | | | |
+| same, band high | at most 180 | | 119.6 | | | | |
+| Phase margin, INA (deg) | at least 55 | | 70.0 | 75.1 | 62.6 | 66.5 | 72.8 |
+| Phase margin, INA with the servo on (deg), project row | at least 55 | | 70.9 | 77.0 | 62.0 | 66.8 | 71.8 |
+| Phase margin, gain stage (deg) | at least 55 | | 91.7 | 91.7 | 91.7 | 91.8 | 91.9 |
+| Phase margin, gain stage with S_G closed (deg), project row | at least 55 | | 78.9 | 80.3 | 76.1 | 77.2 | 81.1 |
+| Phase margin, buffer with 5 pF (deg) | at least 55 | | 83.3 | 84.9 | 81.0 | 82.6 | 84.2 |
+| Phase margin, vref06 follower (deg) | at least 55 | | 74.8 | 77.8 | 70.9 | 73.4 | 76.2 |
+| Phase margin, vcm05 follower (deg), project row | at least 55 | | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
+| Phase margin, servo loop (deg), project row | at least 55 | | 88.0 | 87.9 | 88.0 | 88.0 | 88.1 |
+| Bias start from a 10 us ramp (us) | at most 50 | | 9.6 | 10.7 | 8.4 | 10.2 | 10.2 |
+| Least V_DS - V_DSAT, INA signal path (mV), project row | at least 50 | | 68.0 | 70.7 | 57.7 | 57.6 | 59.4 |
+| DC input range, band high (mV), project row | at least 50 | | 95 | 80 | 85 | 106 | 95 |
+| Power-up, out within 10 mV (ms), band low, project row | at most 20 | | 0.011 | 0.013 | 0.010 | 0.012 | 0.013 |
+| Power-up, band high (ms), project row | at most 20 | | 0.011 | 0.055 | 0.010 | 0.013 | 0.013 |
+| 50 mV step with a 2 ms settle pulse (ms), band low, project row | at most 10 | | 0.14 | 0.18 | 0.11 | 0.19 | 0.18 |
+| same, band high, project row | at most 10 | | 0.12 | 0.13 | 0.11 | 0.13 | 0.13 |
+| 5 mV step without settle, band high (ms), project row | at most 30 | | not measured | not measured | not measured | not measured | not measured |
+| f_hp shift at ten times lower gmin (%), project row | at most 2 | | not measured | not measured | not measured | not measured | not measured |
+| same, band high, project row | at most 2 | | not measured | not measured | not measured | not measured | not measured |
+| Model gain against transistors (dB) | at most 0.5 | | 0.017 | 0.004 | 0.026 | 0.016 | 0.008 |
+| Model midband gain (dB), project row | 58 to 62 | | 60.09 | 60.02 | 60.15 | 60.14 | 60.09 |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case, taken from doc/records/corners.md. Both stretch rows are met. f_hp_gmin is unmet at tt and not measured at slow_cold, where the operating point at gmin 1e-16 fails (doc/notes/gmin.md). The power-up and step figures are short because S_G holds out at its rest level while settle is high and for about 5 ms after; the step row is unmet at fast_hot, where out drifts 12.5 mV below rest within 10 ms of S_G's release, a cause not yet found. The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -20 C, high R and C), fast_hot (ff, 2.0 V, 85 C, low R and C), ss_85c_1v6 (ss, 1.6 V, 85 C) and ff_85c_1v6_rc_high (ff, 1.6 V, 85 C, high R and C); the last two are crossings that set a row's worst case (doc/records/corners.md). The spice options set gmin to 1e-14, because at 1e-15 the operating point at slow_cold fails with the lead pairs and the servo (doc/notes/gmin.md), so the band-low f_hp reads partly gmin's conductance and f_hp_gmin is unmet. The power-up and settle-step figures are short because S_G holds out at its rest level while settle is high and for about 5 ms after. The unmet rows and every part not built yet are listed in signoff/pending, which CI prints.
 
-The drawn INA core (doc/notes/layout.md) passes DRC, LVS and extraction in `signoff run signoff/ina.toml` (SIGNOFF PASS): 59,971 um2, 404.1 um by 148.4 um, 4,673 fF of extracted wiring, and a differential follower-loop margin of 84.3 to 87.6 degrees at the five corners on the extracted netlist.
+The drawn INA core (doc/notes/layout.md) holds the anti-series lead pairs and S_L in its isolated p-well and passes DRC, LVS and extraction in `signoff run signoff/ina.toml` (SIGNOFF PASS): 60,294 um2, 404.1 um by 149.2 um, 4,772 fF of extracted wiring, and a differential follower-loop margin of 84.3 to 87.5 degrees at the five corners on the extracted netlist.
 
-Outside the sign-off: the channel's linear DC differential input range is -18.4 to +18.0 mV at tt, -15.8 to +15.3 mV at slow_cold and -21.5 to +20.2 mV at fast_hot (1 dB gain loss), and the lead_bias elements conduct only while a lead is above vcm05, so power-up and steps that move a lead down recover over days to years: through the model the leads settle 2.33 years after power-up at tt, 11.1 years at slow_cold and 2.64 days at fast_hot (doc/records/recovery.md, `make recovery`, transistor runs on the extracted core and tails on the model). The INA's tail cascodes keep less than 100 mV of V_DS - V_DSAT at ss_85c_1v6 (1.7 mV), ss_m20c_1v6_rc_low (41.5 mV) and slow_cold (99.8 mV) (doc/records/corners.md, `make crossings`, schematic operating point; doc/notes/ina.md says why).
+The records doc/records/corners.md, recovery.md and mismatch.md were made before the settle and servo circuits, with one lead element per lead, and are not rerun on this tree (signoff/pending). Their input range (about +/-18 mV at tt in band low) and their recovery times through the pseudo-resistors describe that earlier circuit; the band-high range and the settle rows above describe this one.
 
-The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with their plots, the records and the changes from the original design. `make record` drives the behavioural model with a 4 s seeded train of compound action potentials (96 of about 10 uV, 8 near 1 mV) and its input noise: 78 of the small and all 8 large events were found with no false detection, at an SNR of 15.0 dB and 53.1 dB (doc/records/record.md, model at tt). The channel's f_hp lies in the millihertz, so 50 Hz mains and electrode drift reach the output with the full 60 dB; in the record a 0.2 mV, 50 Hz term passes at 60.1 dB and only the detection filter removes it.
+The datasheet (doc/datasheet.md, `make datasheet`) gathers these figures with their plots, the records and the changes from the original design. `make record` drives the behavioural model with a 4 s seeded train of compound action potentials (96 of about 10 uV, 8 near 1 mV) and its input noise: 78 of the small and all 8 large events were found with no false detection, at an SNR of 15.0 dB and 53.1 dB (doc/records/record.md, model at tt in band low, before the servo); it was not rerun in band high.
 
 ![INA core layout](doc/images/ina_layout.png)
 
