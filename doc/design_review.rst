@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). A review of the whole channel on the schematic at the three corners, with runs (six crossings, 300 CMRR samples, the saturation margin of every device), added R3 to R9. Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). A review of the whole channel on the schematic at the three corners, with runs (six crossings, 300 CMRR samples, the saturation margin of every device), added R3 to R9, and the runs of the second phase added R10 and R11. Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Mismatch moves the INA output by about +/-50 mV (0.551 to 0.645 V over 300 samples at tt), while the n copy's cascode on ina_out kept 98 mV of V_DS - V_DSAT at tt and 55 mV at fast_hot, and the output side of the subtraction mirror 40 mV at fast_hot. An unlucky sample puts a signal-path device out of saturation.
      - serious
      - Mirror devices 12/8 in strong inversion, mirror cascodes 72/1, vcasp's diode 1.2/6, tail cascode 30/1 and vcasn's diode 0.42/7, which lowers the copy drain to about 0.3 V (doc/notes/ina.md).
-     - make crossings runs the saturation-margin bench (benches/corners/headroom.sp) on the schematic at the three corners and six crossings with ina_out moved by +/-50 mV, and doc/records/corners.md prints the least margin of each block with its device and names every device under 100 mV. The record names the tail cascodes MTC under 100 mV at slow_cold (99.8 mV), ss_m20c_1v6_rc_low (41.5 mV) and ss_85c_1v6 (1.7 mV), which the fix does not reach: the surplus over the saturation voltages of the tail and its cascode is under 0.2 V there, and the reason and the cost of a fix are in doc/notes/ina.md (Headroom at the crossings). That item is open.
+     - The project row ina_margin runs the saturation-margin bench (benches/corners/headroom.sp) on the extracted core at the five sign-off corners in every signoff run, with ina_out at its level and moved by +/-50 mV, and holds the least margin of the INA signal path to 50 mV. The tail cascodes had 1.7 mV at ss_85c_1v6; the vcasp diode of 1.6/6 instead of 1.2/6 gives 57.6 mV there, and the reason for the limit of about 57 mV from vcasp alone is in doc/notes/ina.md (Headroom). make crossings adds four more crossings but was not rerun on this circuit.
    * - R4
      - The midband gain was 59.62 dB at tt, 0.62 dB from the lower limit and 1.38 dB from the upper one.
      - moderate
@@ -92,6 +92,16 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - minor
      - Row 2 corrected.
      - The fault run of signoff/kapcuffamp.toml.
+   * - R10
+     - With the anti-series lead pairs in the drawn core, or with the servo in the channel, the operating point at slow_cold failed at gmin 1e-15 in every channel bench and fell back to a transient, which left the leads near 0 V and out at a rail, so no row was measured there.
+     - serious
+     - gmin of 1e-14 in the spice options (doc/notes/gmin.md, with the trials that did not help). The band-low f_hp then reads partly gmin's conductance, which raises it and judges the f_hp row conservatively.
+     - Every channel bench at slow_cold in every signoff run; the posts refuse an operating point that fell back to a transient, and the range bench leaves such points out and prints how many it used. The row f_hp_gmin (unmet, in signoff/pending) shows how far gmin sets the band-low corner.
+   * - R11
+     - After an overload with settle, the inner n-well nodes of fb_pseudo kept charge that leaked into sum after S_G opened, and out drifted 12.5 mV from rest at fast_hot. The trapezoidal rule also rang at the release edge and moved the same figure by tens of millivolts with the time step.
+     - serious
+     - MCA ties the stack's n-well next to sum to out while S_G is closed (doc/notes/settle.md), and the step_settle and powerup benches integrate with Gear.
+     - The rows step_settle_low and step_settle_high at every sign-off corner.
    * - 8
      - A switch junction on a lead or on the summing node outleaks the lead elements. An NMOS S_L on the substrate is reversed by 0.5 V and leaks 3.4 fA at 27 C and 1.5 pA at 85 C, against about 1.1 fA and 0.5 pA through the anti-series pair near zero bias, so each lead settles near 0.1 V and every row fails. An NMOS S_G on the substrate does the same to the summing node.
      - serious
