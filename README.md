@@ -32,7 +32,7 @@ The host holds settle high for 10 ms after power-up, pulses it for about 2 ms af
 
 ## Results
 
-Last run: `RUNLINE`. Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, vcm_ota, control, servo, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). Band low is the specification's architecture and carries the locked rows; band high repeats them as project rows with the servo on. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
+Last run: `signoff run signoff/kapcuffamp.toml -j 7` on this tree (20 min 35 s with its four planted faults, all caught), which ended SIGNOFF OPEN with f_hp_gmin, f_hp_gmin_high and step_free_high in signoff/pending. Every row of that run simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, vcm_ota, control, servo, gain stage and buffer from their schematics, with junction areas and estimated wire loads on their nets and between the blocks. signoff's table labels each row "on the schematic", its word for a run that is not wholly extracted. The two model rows come from the behavioural model, with its parameters taken from block runs at the same corner (doc/notes/model.md). Band low is the specification's architecture and carries the locked rows; band high repeats them as project rows with the servo on. CMRR is the worst of 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Band | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -69,9 +69,9 @@ Last run: `RUNLINE`. Every row of that run simulates the drawn INA core from its
 | Power-up, band high (ms), project row | at most 20 | | 0.011 | 0.055 | 0.010 | 0.013 | 0.013 |
 | 50 mV step with a 2 ms settle pulse (ms), band low, project row | at most 10 | | 0.14 | 0.18 | 0.11 | 0.19 | 0.18 |
 | same, band high, project row | at most 10 | | 0.12 | 0.13 | 0.11 | 0.13 | 0.13 |
-| 5 mV step without settle, band high (ms), project row | at most 30 | | not measured | not measured | not measured | not measured | not measured |
-| f_hp shift at ten times lower gmin (%), project row | at most 2 | | not measured | not measured | not measured | not measured | not measured |
-| same, band high, project row | at most 2 | | not measured | not measured | not measured | not measured | not measured |
+| 5 mV step without settle, band high (ms), project row | at most 30 | | 7.35 | not settled (+20.0 mV at 45 ms) | not settled (-265 mV) | not settled (-193 mV) | not settled (-252 mV) |
+| f_hp shift at ten times lower gmin (%), project row | at most 2 | | 35.4 | not measured | 0.006 | 0.020 | 0.018 |
+| same, band high, project row | at most 2 | | 0.0005 | not measured | 0.0006 | 0.00002 | 0.0006 |
 | Model gain against transistors (dB) | at most 0.5 | | 0.017 | 0.004 | 0.026 | 0.016 | 0.008 |
 | Model midband gain (dB), project row | 58 to 62 | | 60.09 | 60.02 | 60.15 | 60.14 | 60.09 |
 

@@ -34,21 +34,21 @@ The channel response is the product of the three block responses, and the supply
 
 ## Results
 
-The model bench of `signoff run signoff/kapcuffamp.toml -j 6` (parameters from block runs with the extracted INA core; model figures from the model).
+The model bench of `signoff run signoff/kapcuffamp.toml -j 7` on this tree (parameters from block runs with the extracted INA core and the other cells from their schematics, gmin 1e-14; model figures from the model). The band-high f_hp is the model's, with f_hp_high taken from the INA's block run with the servo on.
 
 | Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| channel transient gain (dB), transistors | 60.073 | 60.018 | 60.112 | 60.127 | 60.078 |
-| model transient gain (dB) | 60.090 | 60.022 | 60.138 | 60.143 | 60.087 |
-| gain_error_db | 0.017 | 0.005 | 0.026 | 0.016 | 0.009 |
-| model gain_db (ac, 1 kHz) | 60.091 | 60.024 | 60.139 | 60.144 | 60.089 |
-| model f_hp (Hz) | 0.0064 | 0.00033 | 2.79 | 2.41 | 2.13 |
-| model f_lp (Hz) | 15662 | 11912 | 20830 | 16442 | 12599 |
-| model vn_in (uVrms, 100 Hz to 10 kHz) | 3.70 | 3.59 | 3.80 | 3.99 | 4.19 |
-| model psrr (dB) | 94.08 | 92.81 | 94.81 | 91.55 | 91.95 |
-| lp_order | 1 | 1 | 1 | 1 | 1 |
-| vn_white (nV/sqrt(Hz)), f_corner (Hz) | 31.3, 892 | 30.0, 951 | 32.4, 837 | 34.3, 791 | 36.7, 678 |
-| lead_is (A), lead_slope (mV) | 4.9e-16, 32.7 | 8.9e-18, 38.9 | 2.6e-13, 40.3 | 2.6e-13, 41.1 | 2.6e-13, 40.3 |
+| channel transient gain (dB), transistors | 60.077 | 60.016 | 60.120 | 60.122 | 60.077 |
+| model transient gain (dB) | 60.094 | 60.020 | 60.145 | 60.138 | 60.085 |
+| gain_error_db | 0.017 | 0.004 | 0.026 | 0.016 | 0.008 |
+| model gain_db (ac, 1 kHz) | 60.095 | 60.022 | 60.147 | 60.138 | 60.087 |
+| model f_hp, band low (Hz) | 0.0055 | 0.0019 | 1.6 | 1.4 | 1.2 |
+| model f_hp, band high (Hz) | 151.2 | 108.8 | 204.2 | 156.5 | 125.1 |
+| model f_lp (Hz) | 15526 | 11825 | 20659 | 16309 | 12483 |
+| model vn_in (uVrms, 100 Hz to 10 kHz) | 3.71 | 3.60 | 3.81 | 3.99 | 4.20 |
+| model psrr (dB) | 87.42 | 86.49 | 87.49 | 85.14 | 85.77 |
+| lead_is (A) | 2.4e-13 | 2.5e-15 | 1.3e-11 | 6.6e-12 | 1.3e-11 |
+| lead_slope (mV) | 29.0 | 24.0 | 35.9 | 35.6 | 35.9 |
 
 The model's noise is 0.5 % above the block runs' own integral, because the white-plus-flicker fit does not follow the density exactly. The model's gain lies 0.01 to 0.03 dB above the channel's, because the cascade of block runs loads ina_out and gain_out slightly differently from the channel.
 

@@ -83,6 +83,15 @@ The step_settle bench integrates with Gear. The release edge of the control cell
 
 The rest level that step_settle and powerup compare against is the operating point of out, which at tt and below rests on conductances of 1e-15 S and less, near the solver's resolution. At tt it lies 2.2 mV above sum (1.7 to 2.1 mV with vntol 1e-9 or 1e-12, abstol 1e-17 or 1e-20, or KLU), and this is the -2.1 mV at the end of the step run, since S_G leaves out within 0.1 mV of sum. In the design before the change the same figure read 3.0 mV with the default options and 0.7 to 3.3 mV with the others, so the rest level at tt is known only to a few millivolts.
 
+### Recovery without settle
+
+The row step_free_high (a 5 mV electrode step with band high and no settle pulse) is met at tt only: 7.35 ms there, while at the other corners out is still away from rest at the end of the 45 ms run, by +20.0 mV at slow_cold, -265 mV at fast_hot, -193 mV at ss_85c_1v6 and -252 mV at ff_85c_1v6_rc_high (`signoff run signoff/kapcuffamp.toml -j 7`). The step moves ina_out by about 100 mV, out goes to the rail and sum follows the input coupling for the 1 to 2 ms that the servo takes to null ina_out. As in the overload before a settle pulse, the stack takes charge meanwhile, and out then swings to the other rail and returns only through the stack's junctions. Two attempts are recorded:
+
+1. The clear switch MCA above, which acts only while S_G is closed. Without settle it changes nothing, and the figures above are with it.
+2. An overload guard in the gain stage, built and run in a separate tree and not taken into this one: a window on out at vref06 +/- 0.42 V starts a hold of 10 to 19 ms in which a replica-biased soft reset of about 300 MOhm across C_f and a second clear device on the stack's n-well act. With it, `signoff sim signoff/kapcuffamp.toml ... step_free --corner C` gave 3.58 ms at tt, 1.68 ms at fast_hot, 3.23 ms at ss_85c_1v6 and 2.87 ms at ff_85c_1v6_rc_high, but every band-high operating point at slow_cold fell back to a transient, so every band-high row went unmeasured there. It was left out for that reason.
+
+A third attempt was not made. The row stands in signoff/pending with these figures.
+
 ## Failures and fixes
 
 - With CD of 42 um x 42 um the delay was 4.48 ms at tt. 44 um x 44 um gives 4.90 ms and keeps every corner between 4.15 and 6.03 ms.
