@@ -16,10 +16,12 @@ from scipy.integrate import trapezoid
 from measure import design
 from measure.post import analysis, emit, operating_point, run_folder, vector
 from measure.rawfile import RawFileError, read_raw
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, fit_sine, thd_percent
 
 BAND_V = 10e-3
 COMPRESSION_DB = 1.0
+RELEASE_DELAY_S = 5e-3
+SIGNAL_HZ = 1e3
 FIXTURE = Path("benches/fixture/channel.sp")
 RESISTANCE_POINTS_V = [-0.3, -0.1, -0.05, -0.01, 0.0, 0.01, 0.05, 0.1, 0.3]
 
@@ -329,6 +331,52 @@ def step_recovery(folder, figure):
     emit(figure, (result.time - edge) * 1e3)
 
 
+def release_edge(time, gate, after=0.0):
+    """Last falling crossing of half its top level by S_G's gate, after a given time."""
+    time, gate = _checked(time, gate)
+    keep = time >= after
+    time, gate = time[keep], gate[keep]
+    if time.size < 2:
+        raise MeasurementError(f"waveform ends before {after:.3g} s")
+    high = gate >= 0.5 * gate.max()
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if falls.size == 0 or high[-1]:
+        raise MeasurementError("S_G's gate does not fall for good")
+    index = falls[-1]
+    level = 0.5 * gate.max()
+    t0, t1, v0, v1 = time[index], time[index + 1], gate[index], gate[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def release_distortion(time, out, gate):
+    """Release time, whole cycles used and sine fit of out from RELEASE_DELAY_S after S_G opens to the end."""
+    release = release_edge(time, gate, after=1e-3)
+    start = release + RELEASE_DELAY_S
+    cycles = int(np.floor((time[-1] - start) * SIGNAL_HZ))
+    if cycles < 4:
+        raise MeasurementError(f"only {cycles} whole cycles lie between {start * 1e3:.3g} ms and the end")
+    return release, cycles, fit_sine(time, out, SIGNAL_HZ, cycles=cycles, settle=start)
+
+
+def bench_thd_release(folder):
+    operating_point(folder, design.CHANNEL)
+    rest = float(np.real(vector(analysis(folder, "op.raw"), "v(out)")[0]))
+    plot = analysis(folder, "release.raw")
+    time = vector(plot, "time").real
+    out = vector(plot, "v(out)").real
+    release, cycles, fit = release_distortion(time, out, vector(plot, "v(xdut.xch.release_hi)").real)
+    after = time >= release + RELEASE_DELAY_S
+    emit("release_ms", release * 1e3)
+    emit("cycles", cycles)
+    emit("out_rest_v", rest)
+    emit("offset_mv", (fit.offset - rest) * 1e3)
+    emit("trough_v", float(np.min(out[after])))
+    emit("peak_v", float(np.max(out[after])))
+    emit("vout_pp", 2 * fit.amplitude)
+    lead_offsets(plot, time, time[-1])
+    emit("thd_pct", thd_percent(fit))
+
+
 def bench_step_settle(folder):
     step_recovery(folder, "step_settle_ms")
 
@@ -427,6 +475,7 @@ BENCHES = {
     "powerup": bench_powerup,
     "step_settle": bench_step_settle,
     "step_free": bench_step_free,
+    "thd_release": bench_thd_release,
     "pseudo": bench_pseudo,
 }
 

@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure.recovery import (compressed, electrode_capacitance, incremental_resistance, range_edges,
-                              recovery_time, settling, spice_number, step_edge, time_to_difference)
+                              recovery_time, release_distortion, release_edge, settling, spice_number, step_edge, time_to_difference)
 from measure.waveform import MeasurementError
 
 TIME = np.linspace(0, 1.0, 20001)
@@ -215,7 +215,41 @@ def test_leads_already_in_range_fail():
         time_to_difference(VOLTAGE, VOLTAGE / 1e12, 0.005, -0.005, 0.018, 1e-7)
 
 
-@pytest.mark.parametrize("bench", ["power", "steps", "range", "pseudo"])
+def test_release_edge_is_the_last_fall():
+    gate = np.where((TIME < 0.1) | ((TIME > 0.3) & (TIME < 0.6)), 1.8, 0.0)
+    assert release_edge(TIME, gate, after=0.05) == pytest.approx(0.6, abs=TIME[1])
+    assert release_edge(TIME, np.where(TIME < 0.25, 1.8, 0.0)) == pytest.approx(0.25, abs=TIME[1])
+
+
+def test_release_edge_fails_on_a_gate_that_stays_high_or_never_falls():
+    with pytest.raises(MeasurementError):
+        release_edge(TIME, np.where(TIME < 0.5, 0.0, 1.8))
+    with pytest.raises(MeasurementError):
+        release_edge(TIME, np.full_like(TIME, 1.8))
+
+
+def test_release_distortion_of_a_known_wave():
+    time = np.linspace(0, 32e-3, 64001)
+    gate = np.where(time < 15e-3, 1.8, 0.0)
+    wave = 0.6 - 0.02 + 0.25 * np.sin(2 * np.pi * 1e3 * time) + 0.0025 * np.sin(2 * np.pi * 3e3 * time)
+    # before the release out sits at rest, and a wrong window would take it in
+    out = np.where(time < 15e-3, 0.6, wave)
+    release, cycles, fit = release_distortion(time, out, gate)
+    assert release == pytest.approx(15e-3, abs=1e-6)
+    assert cycles == 12
+    assert fit.offset == pytest.approx(0.58, abs=1e-5)
+    assert fit.amplitude == pytest.approx(0.25, rel=1e-4)
+    assert fit.harmonics[2] == pytest.approx(0.0025, rel=1e-3)
+
+
+def test_release_distortion_needs_whole_cycles_after_the_delay():
+    time = np.linspace(0, 23e-3, 46001)
+    gate = np.where(time < 15e-3, 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        release_distortion(time, np.sin(2 * np.pi * 1e3 * time), gate)
+
+
+@pytest.mark.parametrize("bench", ["power", "steps", "range", "pseudo", "thd_release"])
 def test_post_without_raw_files_fails(bench, tmp_path, monkeypatch):
     from measure.recovery import main
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
