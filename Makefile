@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 CELLS := bias_core ref_ota vcm_ota control ina_ota ina_cascodes ina_mirror ina_res lead_bias \
-         gain_ota gain_caps gain_switch fb_pseudo buffer_ota servo_int servo_out
+         gain_ota gain_caps gain_switch gain_track fb_pseudo buffer_ota servo_int servo_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_OSDI := build/model/kapcuffamp.osdi

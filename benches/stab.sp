@@ -11,7 +11,7 @@ vband band_source 0 dc 0
 rband band_source band 100
 vsettle settle_source 0 dc 0
 rsettle settle_source settle 100
-xdut inp inn out vdd 0 settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn vcm05 vcm05 ina_out ina_out
+xdut inp inn out vdd 0 settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn vcm05 vcm05 ina_out ina_out gain_out gain_out
 + kapcuffamp_open
 cload out 0 5p
 * a start for the gain stage, whose DC level is held only by the pseudo-resistor stack: without it the

@@ -12,7 +12,7 @@ rband band_source band 100
 vsettle settle_source 0 dc 0
 rsettle settle_source settle 100
 xdut inp inn out vdd 0 settle band x_p fb_p x_n fb_n sum ota_inn buf_fb vref06 ref_inn vcm05 vcm_inn ina_out sense
-+ kapcuffamp_open
++ gain_out ota_out kapcuffamp_open
 cload out 0 5p
 .nodeset v(sum)=0.55 v(ota_inn)=0.55 v(out)=0.58
 
@@ -26,13 +26,17 @@ iinj_servo 0 ina_out dc 0 ac 0
 vinj_vcm vcm_inn vcm05 dc 0 ac 0
 iinj_vcm 0 vcm05 dc 0 ac 0
 vinj_sum ota_inn sum dc 0 ac 0
-iinj_sum 0 sum dc 0 ac 0
+* with S_G closed the OTA also sees sum through C_in, ina_out and gain_track, so that loop is broken
+* at the OTA output, where both paths pass
+vinj_gout gain_out ota_out dc 0 ac 0
+iinj_gout 0 ota_out dc 0 ac 0
 vinj_buf buf_fb out dc 0 ac 0
 vinj_ref ref_inn vref06 dc 0 ac 0
 
 .save v(inp) v(inn) v(out) v(sum) v(ota_inn) v(vref06) v(vcm05) v(vcm_inn) v(ina_out) v(vdd)
 .save v(x_p) v(fb_p) v(sense)
-.save i(vinj_vcm) i(vinj_sum) i(vinj_servo) i(vinj_xp) i(vdd)
+.save i(vinj_vcm) i(vinj_gout) i(vinj_servo) i(vinj_xp) i(vdd)
+.save v(gain_out) v(ota_out)
 .save v(xdut.xina.vcasn) v(xdut.xina.vcasp) v(xdut.xbias.xcore.rs_hi)
 
 .control
@@ -65,14 +69,14 @@ ac dec 20 1 1g
 write stab_vcm_settle_i.raw i(vinj_vcm)
 alter @iinj_vcm[acmag] = 0
 
-alter @vinj_sum[acmag] = 1
+alter @vinj_gout[acmag] = 1
 ac dec 20 1 1g
-write stab_gain_settle_v.raw v(sum) v(ota_inn)
-alter @vinj_sum[acmag] = 0
-alter @iinj_sum[acmag] = 1
+write stab_gain_settle_v.raw v(ota_out) v(gain_out)
+alter @vinj_gout[acmag] = 0
+alter @iinj_gout[acmag] = 1
 ac dec 20 1 1g
-write stab_gain_settle_i.raw i(vinj_sum)
-alter @iinj_sum[acmag] = 0
+write stab_gain_settle_i.raw i(vinj_gout)
+alter @iinj_gout[acmag] = 0
 
 * band high under settle: the servo's fast mode
 alter vband dc = $supply

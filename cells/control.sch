@@ -15,6 +15,7 @@ C {opin.sym} -800 -260 0 0 {name=p8 lab=release_hi}
 C {opin.sym} -800 -240 0 0 {name=p9 lab=release_lo}
 C {opin.sym} -800 -220 0 0 {name=p10 lab=band_hi}
 C {opin.sym} -800 -200 0 0 {name=p11 lab=band_lo}
+C {opin.sym} -800 -180 0 0 {name=p12 lab=ramp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {settle_lo, drives the reset and the servo} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). A review of the whole channel on the schematic at the three corners, with runs (six crossings, 300 CMRR samples, the saturation margin of every device), added R3 to R9, and the runs of the second phase added R10 and R11. Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification added two cases (R1 and R2 below). A review of the whole channel on the schematic at the three corners, with runs (six crossings, 300 CMRR samples, the saturation margin of every device), added R3 to R9, and the runs of the second phase added R10 and R11. Runs of the channel with the signal on the leads through the settle sequence added R13, and a reading of the documents against the channel's runs added R14. Each line names the test or run that covers it today. Where nothing covers it yet, the line says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,13 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - moderate
      - A nulling resistor in series with the gain OTA's Miller capacitors.
      - The row pm_gain_settle at every sign-off corner, from the stab_modes bench with settle high.
+   * - 13
+     - S_G's release kept ina_out's value on C_in, signal included: out up to 0.25 V off rest, THD 3.7 % at slow_cold.
+     - serious
+     - While S_G is closed the gain OTA follows a faded high-pass copy of ina_out.
+     - Row thd_release.
+   * - 14
+     - The documents gave the release delay of an ideal ib, and out's rest level without the floating n-wells' junctions.
+     - minor
+     - The words now say so.
+     - Not covered: no netlist holds those junctions.

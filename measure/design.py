@@ -40,7 +40,7 @@ STAB_SOURCE = {
     "ref": "vinj_ref",
     "vcm_idle": "vinj_vcm",
     "vcm_settle": "vinj_vcm",
-    "gain_settle": "vinj_sum",
+    "gain_settle": "vinj_gout",
     "servo_edge": "vinj_servo",
     "servo_fast": "vinj_servo",
     "ina_dm_servo": "vinj_xp",

@@ -51,6 +51,8 @@ UNSATURATED = {
     "lead_bias": {"xmsp": "switch", "xmsn": "switch", None: "pseudo-resistor"},
     "fb_pseudo": {None: "pseudo-resistor"},
     "gain_switch": {None: "switch"},
+    "gain_track": {"xmus": "switch", "xmsr": "switch", "xmsh": "switch", "xmpf": "switch",
+                   "xmrh": "fading resistor"},
     "bias_core": {"xmsu1": "start-up", "xmsu2": "start-up", "xmsu3": "start-up"},
     "control": {None: "logic"},
     "servo_int": {None: "off in band low"},

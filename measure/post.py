@@ -253,7 +253,7 @@ def bench_stab_modes(folder):
     idle = loop_margin(folder, "vcm_idle", "vcm05", "vcm_inn")
     loaded = loop_margin(folder, "vcm_settle", "vcm05", "vcm_inn")
     emit("pm_vcm_deg", worst([idle, loaded]))
-    emit("pm_gain_settle_deg", loop_margin(folder, "gain_settle", "sum", "ota_inn"))
+    emit("pm_gain_settle_deg", loop_margin(folder, "gain_settle", "ota_out", "gain_out"))
     band_edge = loop_margin(folder, "servo_edge", "ina_out", "sense")
     fast = loop_margin(folder, "servo_fast", "ina_out", "sense")
     emit("pm_servo_deg", worst([band_edge, fast]))

@@ -93,6 +93,16 @@ def test_garbled_value_fails(run):
         results_of(run)
 
 
+@pytest.mark.parametrize("first, second", [("0.0064", "3.0"), ("3.0", "0.0064")])
+def test_parameter_points_keep_the_worst_at_a_corner(run, first, second):
+    values = run / "spec" / "values.csv"
+    text = values.read_text().replace("f_hp,tt,0.0064,Hz,schematic\n",
+                                      f"f_hp,tt phase=0,{first},Hz,schematic\nf_hp,tt phase=90,{second},Hz,schematic\n")
+    values.write_text(text)
+    _, results = results_of(run)
+    assert results["f_hp"].values["tt"] == 3.0
+
+
 def test_worst_of_a_min_row_in_both_orders():
     row = Row("pm", "stab.pm_deg", minimum=55)
     assert worst_case(row, {"tt": 70.2, "fast_hot": 62.8, "slow_cold": 75.4}) == ("fast_hot", 62.8,

@@ -74,6 +74,7 @@ DIAGRAM = """\
    (electrode networks in the benches)         |     |                 |              +----C_f, fb_pseudo, S_G-----+
                                                servo_out <-- servo_int +   offset servo, band high only
  S_L: inp and inn to vcm05 while settle is high; S_G: sum to gain_out until about 5 ms after settle falls
+ gain_track: while S_G is closed, gain_ota's (+) follows a high-passed copy of ina_out instead of vref06
  bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA, ib_servo 1 uA
  control: inverters for settle and band, and the release delay of S_G"""
 
@@ -282,7 +283,9 @@ def read_results(config, values_path, report_path, run_folder):
             if sample:
                 samples.setdefault(corner, {})[int(sample)] = entry["value"]
             elif corner in corners:
-                values[corner] = entry["value"]
+                # a row run at several parameter points keeps the worst of them at each corner
+                if corner not in values or row.margin(entry["value"]) < row.margin(values[corner]):
+                    values[corner] = entry["value"]
             else:
                 raise DatasheetError(f"{values_path}: row {row.name} at unknown corner '{entry['where']}'")
         for corner, found in samples.items():
@@ -799,7 +802,8 @@ def write(inputs, root, images):
         ["vdd", "supply", f"{min(supply):.1f} V to {max(supply):.1f} V"],
         ["vss", "ground", ""],
         ["settle", "in, 1.8 V CMOS", "high: both leads tied to vcm05 through S_L, C_f shorted by S_G and the servo "
-                                     "fast; S_G opens about 5 ms after the falling edge"],
+                                     "fast; S_G opens after the falling edge, about 5 ms at tt, longer at slow_cold "
+                                     "and shorter at fast_hot"],
         ["band", "in, 1.8 V CMOS", "high: the offset servo sets the high-pass corner and widens the DC input "
                                    "range; low: the servo is off"],
     ])
@@ -834,6 +838,10 @@ def write(inputs, root, images):
         [label] + [f"{figure_value(dc[corner], name, ac_where(corner)):.3f}" for corner in corners]
         for label, name in (("leads", "lead_p_v"), ("vcm05", "vcm05_v"), ("vref06", "vref06_v"),
                             ("ina_out", "ina_out_v"), ("out", "out_dc_v"))])
+    out("")
+    out("These levels, and the power-up and settle-step times, come from netlists without the floating n-wells' "
+        "junctions to the substrate; with them, out rests higher than vref06 when hot and settles more slowly after "
+        "S_G opens.")
     out("")
 
     # results
@@ -1260,7 +1268,8 @@ def write_changes(lines, inputs, channel_run, corners):
          f"({channel_run}). Over 30 mismatch samples at fast_hot out sits between {fast_levels[0]} V and "
          f"{fast_levels[1]} V ({inputs.mismatch_record.cite()}). One lead_bias element with the electrode "
          f"capacitor has a time constant of {constants['fast_hot']['+0 mV']} at fast_hot against "
-         f"{constants['tt']['+0 mV']} at tt ({recovery.cite()})."),
+         f"{constants['tt']['+0 mV']} at tt ({recovery.cite()}). The netlists leave out the junctions of the "
+         "floating n-wells to the substrate, which lift out above vref06 when hot, so this level holds without them."),
         ("1.8 V devices",
          "The kit's 1.8 V devices replace the original's 2.5 V process, and the channel must work from 1.6 V.",
          f"The least INA signal-path margin is {worst_text(margin)} ({channel_run}, row ina_margin), where the tail "
@@ -1288,9 +1297,21 @@ def write_changes(lines, inputs, channel_run, corners):
          "A power-up or an artefact leaves the electrode capacitors and C_f charged, and through the "
          "pseudo-resistors alone the channel took seconds to years to recover. S_L ties both leads to vcm05, a "
          "class AB vcm_ota charges the electrodes, and S_G shorts C_f until about 5 ms after settle falls.",
-         "A host pin and its sequence. The output holds its rest level, and carries no signal, while settle is high "
-         f"and for about 5 ms after. The worst powerup_low is {worst_text(result_of(inputs, 'powerup_low'))} and "
-         f"the worst step_settle_low {worst_text(result_of(inputs, 'step_settle_low'))} ({channel_run})."),
+         "A host pin and its sequence. The output stays near its rest level, and carries the signal at unity gain at "
+         "most, while settle is high and after it falls, about 5 ms at tt, longer at slow_cold and shorter at "
+         "fast_hot. The worst powerup_low "
+         f"is {worst_text(result_of(inputs, 'powerup_low'))} and the worst step_settle_low "
+         f"{worst_text(result_of(inputs, 'step_settle_low'))} ({channel_run})."),
+        ("Reference tracking while settling",
+         "With vref06 as the gain OTA's reference while S_G is closed, C_in kept the value of ina_out at the "
+         "release, signal included, and out then sat up to 0.25 V from rest for the seconds that fb_pseudo takes. "
+         "While S_G is closed the OTA now follows a copy of ina_out whose DC a resistor fading with the release ramp "
+         "returns to vref06, so C_in keeps only the DC of ina_out.",
+         f"The worst THD after the release with the signal on the leads is "
+         f"{worst_text(result_of(inputs, 'thd_release'))} ({channel_run}, row thd_release). The cell adds 31 nA, "
+         "about 9 pF of MIM capacitors (schematic estimate, not drawn) and 300 kOhm of res_high_po, and the "
+         f"follower's margin with S_G closed is {worst_text(result_of(inputs, 'pm_gain_settle'))} "
+         f"({channel_run}, row pm_gain_settle)."),
         ("Offset servo and band pin",
          "With band high a Gm-C integrator on ina_out and a transconductor into x_p and x_n set a band edge "
          "between 100 and 250 Hz, so mains and electrode drift no longer pass at the full gain, and widen the DC "

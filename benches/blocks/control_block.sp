@@ -10,7 +10,7 @@ rsettle settle_drive settle 100
 vband band_drive 0 pwl(0 0 0.05m 0 0.05001m {vdd})
 rband band_drive band 100
 
-xctl settle band vdd 0 ib settle_hi settle_lo release_hi release_lo band_hi band_lo control
+xctl settle band vdd 0 ib settle_hi settle_lo release_hi release_lo band_hi band_lo ramp control
 
 * loads: s_l and servo switches, s_g and its dummy, wiring
 Cl_settle_hi settle_hi 0 100f
@@ -19,10 +19,12 @@ Cl_release_hi release_hi 0 35f
 Cl_release_lo release_lo 0 35f
 Cl_band_hi band_hi 0 60f
 Cl_band_lo band_lo 0 60f
+* the gain stage's divider on ramp, 8 um and 17 um squares in series, and wiring
+Cl_ramp ramp 0 140f
 
 .control
 set num_threads=1
-save v(settle) v(band) v(settle_hi) v(settle_lo) v(release_hi) v(release_lo) v(band_hi) v(band_lo) v(xctl.ramp) i(vsup) v(vdd)
+save v(settle) v(band) v(settle_hi) v(settle_lo) v(release_hi) v(release_lo) v(band_hi) v(band_lo) v(ramp) i(vsup) v(vdd)
 op
 let supply = v(vdd)
 let settle_hi_v = v(settle_hi)

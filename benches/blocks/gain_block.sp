@@ -13,7 +13,7 @@ Ibias_buf ib_buf 0 1u
 vrelease_hi release_hi 0 0
 vrelease_lo release_lo 0 {vdd}
 
-xgain in out vref06 vdd 0 ib_gain release_hi release_lo gain_stage
+xgain in out vref06 vdd 0 ib_gain release_hi release_lo vdd 0 gain_stage
 Cw_in in 0 30f
 Cw_out out 0 30f
 xbuf out buf_out vdd_buf 0 ib_buf buffer

@@ -15,13 +15,13 @@ Ibias_ctl ib_ctl 0 1u
 * settle pin from a pulse source through 100 Ohm, falling at 0.1 ms
 vsettle settle_drive 0 pwl(0 {vdd} 0.1m {vdd} 0.10001m 0)
 rsettle settle_drive settle 100
-xctl settle 0 vdd 0 ib_ctl settle_hi settle_lo release_hi release_lo band_hi band_lo control
+xctl settle 0 vdd 0 ib_ctl settle_hi settle_lo release_hi release_lo band_hi band_lo ramp control
 Cl_settle_hi settle_hi 0 100f
 Cl_settle_lo settle_lo 0 60f
 Cw_release_hi release_hi 0 30f
 Cw_release_lo release_lo 0 30f
 
-xgain in out vref06 vdd 0 ib_gain release_hi release_lo gain_stage
+xgain in out vref06 vdd 0 ib_gain release_hi release_lo settle_lo ramp gain_stage
 Cw_in in 0 30f
 Cw_out out 0 30f
 xbuf out buf_out vdd_buf 0 ib_buf buffer

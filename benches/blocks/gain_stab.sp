@@ -11,10 +11,16 @@ Ibias_gain ib_gain 0 1u
 Ibias_buf ib_buf 0 1u
 vrelease_hi release_hi 0 dc 0
 vrelease_lo release_lo 0 dc {vdd}
+vsettle_lo settle_lo 0 dc {vdd}
+vramp ramp 0 dc 0
 
-xgain in out vref06 vdd 0 ib_gain release_hi release_lo sum ota_inn gain_stage_open
+xgain in out vref06 vdd 0 ib_gain release_hi release_lo settle_lo ramp sum ota_inn ota_out gain_stage_open
 vinj ota_inn sum dc 0 ac 1
 iinj 0 sum dc 0 ac 0
+* with s_g closed the ota also sees sum through c_in and gain_track, so that loop is broken at the
+* ota output, where both paths pass
+vinj_out out ota_out dc 0 ac 0
+iinj_out 0 ota_out dc 0 ac 0
 Cw_in in 0 30f
 Cw_out out 0 30f
 Cw_release_hi release_hi 0 30f
@@ -24,7 +30,7 @@ Cload buf_out 0 5p
 
 .control
 set num_threads=1
-save v(out) v(sum) v(ota_inn) i(vinj) i(vsup) v(vdd)
+save v(out) v(ota_out) v(sum) v(ota_inn) i(vinj) i(vinj_out) i(vsup) v(vdd)
 op
 let out_dc = v(out)
 let sum_dc = v(sum)
@@ -54,18 +60,21 @@ print pm_gain_deg
 * s_g closed, feedback factor 1
 alter vrelease_hi dc = $&op1.supply
 alter vrelease_lo dc = 0
+alter vsettle_lo dc = 0
+alter vramp dc = $&op1.supply
 alter iinj ac = 0
-alter vinj ac = 1
+alter vinj ac = 0
+alter vinj_out ac = 1
 op
 let settle_out_dc = v(out)
 print settle_out_dc
 ac dec 20 1 1g
-let va2 = v(sum)
-let vb2 = v(ota_inn)
-alter vinj ac = 0
-alter iinj ac = 1
+let va2 = v(ota_out)
+let vb2 = v(out)
+alter vinj_out ac = 0
+alter iinj_out ac = 1
 ac dec 20 1 1g
-let iy = -i(vinj)
+let iy = -i(vinj_out)
 let tv = -ac3.va2 / ac3.vb2
 let ti = (1 - iy) / iy
 let loop_gain = (tv * ti - 1) / (tv + ti + 2)

@@ -6,7 +6,7 @@ xbias vdd 0 vcm05 vref06 ib_ina ib_gain ib_buf ib_servo ib_ctl bias
 
 * the ina output is replaced by a source at its level; the input is capacitive
 vin ina_out 0 dc {ina_out_dc} ac 1
-xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
+xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd vdd 0 gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_gain_out gain_out 0 30f
 cload out 0 5p
@@ -16,7 +16,7 @@ cload out 0 5p
 * from a bias block of its own
 vref_quiet ref_quiet 0 dc {vref06_dc}
 xbias_quiet vdd 0 vcm05_quiet ref_unused ib_ina_quiet ib_gain_quiet ib_buf_quiet ib_servo_quiet ib_ctl_quiet bias
-xgain_quiet ina_out gain_quiet ref_quiet vdd 0 ib_gain_quiet 0 vdd gain_stage
+xgain_quiet ina_out gain_quiet ref_quiet vdd 0 ib_gain_quiet 0 vdd vdd 0 gain_stage
 xbuf_quiet gain_quiet out_quiet vdd 0 ib_buf_quiet buffer
 cw_gain_quiet gain_quiet 0 30f
 cload_quiet out_quiet 0 5p

@@ -21,7 +21,7 @@ xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina 0 x_p x_p x_n x_n ina_open
 vband_hi band_hi 0 dc 0
 vband_lo band_lo 0 dc {vdd}
 xservo ina_out vref06 x_p x_n vdd 0 ib_servo 0 vdd band_hi band_lo servo
-xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
+xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd vdd 0 gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f
 cw_gain_out gain_out 0 30f

@@ -21,7 +21,7 @@ rsn sn en 1k noisy=0
 csn en inn 100n
 
 xina inp inn ina_out vref06 vcm05 vdd 0 ib_ina 0 ina
-xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd gain_stage
+xgain ina_out gain_out vref06 vdd 0 ib_gain 0 vdd vdd 0 gain_stage
 xbuf gain_out out vdd 0 ib_buf buffer
 cw_ina_out ina_out 0 30f
 cw_gain_out gain_out 0 30f

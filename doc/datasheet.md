@@ -13,6 +13,7 @@ kapcuffamp is a recording channel for nerve cuff electrodes on SKY130 (sky130A, 
    (electrode networks in the benches)         |     |                 |              +----C_f, fb_pseudo, S_G-----+
                                                servo_out <-- servo_int +   offset servo, band high only
  S_L: inp and inn to vcm05 while settle is high; S_G: sum to gain_out until about 5 ms after settle falls
+ gain_track: while S_G is closed, gain_ota's (+) follows a high-passed copy of ina_out instead of vref06
  bias: constant-gm core, start-up, vcm05 through vcm_ota, vref06 through ref_ota, ib_ina 2 uA, ib_gain 1 uA, ib_buf 1 uA, ib_servo 1 uA
  control: inverters for settle and band, and the release delay of S_G
 ```
@@ -25,7 +26,7 @@ kapcuffamp is a recording channel for nerve cuff electrodes on SKY130 (sky130A, 
 | out | out | near vref06 (0.604 V at tt), +/-0.25 V of swing into 5 pF |
 | vdd | supply | 1.6 V to 2.0 V |
 | vss | ground |  |
-| settle | in, 1.8 V CMOS | high: both leads tied to vcm05 through S_L, C_f shorted by S_G and the servo fast; S_G opens about 5 ms after the falling edge |
+| settle | in, 1.8 V CMOS | high: both leads tied to vcm05 through S_L, C_f shorted by S_G and the servo fast; S_G opens after the falling edge, about 5 ms at tt, longer at slow_cold and shorter at fast_hot |
 | band | in, 1.8 V CMOS | high: the offset servo sets the high-pass corner and widens the DC input range; low: the servo is off |
 
 The host holds settle high for 10 ms after power-up, pulses it for about 2 ms after a stimulus or an artefact, and holds it high around any change of band, because the servo moves ina_out by the INA offset when it turns on or off. Both pins drive the switches through inverters inside the channel, and nothing in the channel is clocked.
@@ -51,61 +52,64 @@ DC levels at the operating point of the ac bench of `signoff run signoff/kapcuff
 | leads | 0.502 | 0.448 | 0.560 | 0.548 | 0.545 |
 | vcm05 | 0.502 | 0.448 | 0.560 | 0.548 | 0.545 |
 | vref06 | 0.601 | 0.533 | 0.679 | 0.663 | 0.664 |
-| ina_out | 0.602 | 0.535 | 0.679 | 0.663 | 0.664 |
+| ina_out | 0.602 | 0.536 | 0.679 | 0.663 | 0.664 |
 | out | 0.604 | 0.534 | 0.679 | 0.664 | 0.664 |
+
+These levels, and the power-up and settle-step times, come from netlists without the floating n-wells' junctions to the substrate; with them, out rests higher than vref06 when hot and settles more slowly after S_G opens.
 
 ## Results
 
-From the last `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 1233 s of checks). A row marked extracted core simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads, as the cell netlists of its runs show. signoff labels such figures "on the schematic", its word for a run that is not wholly extracted. Rows judged on the behavioural model are marked model. The margin is the distance to the nearest limit at the worst corner, negative beyond it.
+From the last `signoff run signoff/kapcuffamp.toml` (SIGNOFF OPEN, 2134 s of checks). A row marked extracted core simulates the drawn INA core from its extracted layout (ina_open with its wiring capacitance) and the bias, gain stage and buffer from their schematics, with junction areas and estimated wire loads, as the cell netlists of its runs show. signoff labels such figures "on the schematic", its word for a run that is not wholly extracted. Rows judged on the behavioural model are marked model. The margin is the distance to the nearest limit at the worst corner, negative beyond it.
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high | Worst | Margin | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz, typical | dB | at least 59 and at most 61 at tt | 60.08 |  |  |  |  | tt | 0.922 | met | extracted core |
+| Midband gain at 1 kHz, typical | dB | at least 59 and at most 61 at tt | 60.08 |  |  |  |  | tt | 0.923 | met | extracted core |
 | Midband gain at 1 kHz, every corner | dB | at least 58 and at most 62 | 60.08 | 60.02 | 60.12 | 60.12 | 60.08 | fast_hot | 1.88 | met | extracted core |
-| High-pass corner (-3 dB) | Hz | at most 250 | 0.005484 | 0.001893 | 1.608 | 1.372 | 1.221 | fast_hot | 248 | met | extracted core |
-| Low-pass corner (-3 dB) | Hz | at least 10000 | 15,513 | 11,787 | 20,689 | 16,307 | 12,438 | slow_cold | 1,787 | met | extracted core |
-| Input-referred noise, 100 Hz to 10 kHz, from .noise | uVrms | at most 6 at tt | 3.689 |  |  |  |  | tt | 2.31 | met | extracted core |
-| Input-referred noise, stretch | uVrms | at most 4 at tt | 3.689 |  |  |  |  | tt | 0.311 | met | extracted core |
-| Channel CMRR at 1 kHz, worst of the mismatch samples at 27 C | dB | at least 58 | 82.79 |  |  |  |  | tt | 24.8 | met | extracted core |
-| Channel CMRR at 1 kHz under mismatch, stretch, worst of 30 samples | dB | at least 66 | 82.79 |  |  |  |  | tt | 16.8 | met | extracted core |
-| PSRR at 1 kHz | dB | at least 50 | 87.35 | 86.53 | 87.5 | 85.16 | 85.8 | ss_85c_1v6 | 35.2 | met | extracted core |
-| THD of the 0.5 Vpp output at 1 kHz | % | at most 1 | 0.01299 | 0.0139 | 0.03437 | 0.009644 | 0.03997 | ff_85c_1v6_rc_high | 0.96 | met | extracted core |
-| Supply current at 1.8 V, typical | uA | at most 180 at tt | 84.02 |  |  |  |  | tt | 96 | met | extracted core |
-| Transient gain, 0.5 mVpp 1 kHz through the electrode networks, typical | dB | at least 59 and at most 61 at tt | 60.08 |  |  |  |  | tt | 0.923 | met | extracted core |
+| High-pass corner (-3 dB) | Hz | at most 250 | 0.005502 | 0.001892 | 1.608 | 1.372 | 1.221 | fast_hot | 248 | met | extracted core |
+| Low-pass corner (-3 dB) | Hz | at least 10000 | 15,177 | 11,572 | 20,219 | 15,930 | 12,131 | slow_cold | 1,572 | met | extracted core |
+| Input-referred noise, 100 Hz to 10 kHz, from .noise | uVrms | at most 6 at tt | 3.69 |  |  |  |  | tt | 2.31 | met | extracted core |
+| Input-referred noise, stretch | uVrms | at most 4 at tt | 3.69 |  |  |  |  | tt | 0.31 | met | extracted core |
+| Channel CMRR at 1 kHz, worst of the mismatch samples at 27 C | dB | at least 58 | 83.04 |  |  |  |  | tt | 25 | met | extracted core |
+| Channel CMRR at 1 kHz under mismatch, stretch, worst of 30 samples | dB | at least 66 | 83.04 |  |  |  |  | tt | 17 | met | extracted core |
+| PSRR at 1 kHz | dB | at least 50 | 87.38 | 86.36 | 87.5 | 85.16 | 85.8 | ss_85c_1v6 | 35.2 | met | extracted core |
+| THD of the 0.5 Vpp output at 1 kHz | % | at most 1 | 0.01295 | 0.01399 | 0.03436 | 0.009645 | 0.03996 | ff_85c_1v6_rc_high | 0.96 | met | extracted core |
+| Supply current at 1.8 V, typical | uA | at most 180 at tt | 84.06 |  |  |  |  | tt | 95.9 | met | extracted core |
+| Transient gain, 0.5 mVpp 1 kHz through the electrode networks, typical | dB | at least 59 and at most 61 at tt | 60.08 |  |  |  |  | tt | 0.924 | met | extracted core |
 | Transient gain, 0.5 mVpp 1 kHz through the electrode networks, every corner | dB | at least 58 and at most 62 | 60.08 | 60.02 | 60.12 | 60.12 | 60.08 | ss_85c_1v6 | 1.88 | met | extracted core |
-| Phase margin of the instrumentation amplifier's OTA loops, worse of differential and common mode | deg | at least 55 | 70.03 | 75.12 | 62.56 | 66.5 | 72.79 | fast_hot | 7.56 | met | extracted core |
-| Phase margin of the gain stage's OTA loop | deg | at least 55 | 91.69 | 91.69 | 91.7 | 91.79 | 91.9 | tt | 36.7 | met | extracted core |
-| Phase margin of the buffer's OTA loop with 5 pF | deg | at least 55 | 83.27 | 84.92 | 80.95 | 82.56 | 84.15 | fast_hot | 26 | met | extracted core |
-| Bias start time from the beginning of a 10 us supply ramp | us | at most 50 | 9.59 | 10.67 | 8.413 | 10.15 | 10.22 | slow_cold | 39.3 | met | extracted core |
-| Model midband gain against the transistors, absolute difference | dB | at most 0.5 | 0.017 | 0.004232 | 0.02567 | 0.01613 | 0.008363 | fast_hot | 0.474 | met | model |
-| Phase margin of the vref06 buffer's loop with R_F, the gain stage input and wiring as its load | deg | at least 55 | 74.77 | 77.83 | 70.92 | 73.43 | 76.2 | fast_hot | 15.9 | met | extracted core |
-| Input-referred noise, 100 Hz to 10 kHz, at every corner; the specification states it at typical only | uVrms | at most 6 | 3.689 | 3.579 | 3.789 | 3.974 | 4.174 | ff_85c_1v6_rc_high | 1.83 | met | extracted core |
-| Shift of f_hp when gmin is ten times lower, so that gmin does not set the high-pass corner | % | at most 2 | 35.44 | not measured | 0.005618 | 0.01989 | 0.01816 | tt | -33.4 | unmet | extracted core |
+| Phase margin of the instrumentation amplifier's OTA loops, worse of differential and common mode | deg | at least 55 | 70.03 | 75.12 | 62.56 | 66.49 | 72.78 | fast_hot | 7.56 | met | extracted core |
+| Phase margin of the gain stage's OTA loop | deg | at least 55 | 91.67 | 91.68 | 91.68 | 91.76 | 91.88 | tt | 36.7 | met | extracted core |
+| Phase margin of the buffer's OTA loop with 5 pF | deg | at least 55 | 83.27 | 84.91 | 80.95 | 82.56 | 84.15 | fast_hot | 26 | met | extracted core |
+| Bias start time from the beginning of a 10 us supply ramp | us | at most 50 | 9.591 | 10.66 | 8.409 | 10.16 | 10.24 | slow_cold | 39.3 | met | extracted core |
+| Model midband gain against the transistors, absolute difference | dB | at most 0.5 | 0.01614 | 0.002863 | 0.02497 | 0.01522 | 0.006685 | fast_hot | 0.475 | met | model |
+| Phase margin of the vref06 buffer's loop with R_F, the gain stage input and wiring as its load | deg | at least 55 | 73.75 | 76.86 | 69.76 | 72.19 | 75.36 | fast_hot | 14.8 | met | extracted core |
+| Input-referred noise, 100 Hz to 10 kHz, at every corner; the specification states it at typical only | uVrms | at most 6 | 3.69 | 3.58 | 3.789 | 3.974 | 4.175 | ff_85c_1v6_rc_high | 1.83 | met | extracted core |
+| Shift of f_hp when gmin is ten times lower, so that gmin does not set the high-pass corner | % | at most 2 | 35.18 | not measured | 0.009847 | 0.03206 | 0.01836 | tt | -33.2 | unmet | extracted core |
 | Least V_DS - V_DSAT over the INA signal path, ina_out at its level and moved by 50 mV either way | mV | at least 50 | 68.01 | 70.66 | 57.7 | 57.61 | 59.41 | ss_85c_1v6 | 7.61 | met | extracted core |
 | Midband gain of the model, with its parameters from the block runs at the corner | dB | at least 58 and at most 62 | 60.09 | 60.02 | 60.15 | 60.14 | 60.09 | fast_hot | 1.85 | met | model |
-| Out within 10 mV of its rest level after a 10 us supply ramp from 0 V, settle high for 10 ms, band low | ms | at most 20 | 0.01135 | 0.01301 | 0.01024 | 0.01246 | 0.01297 | slow_cold | 20 | met | extracted core |
-| Out back within 10 mV of rest after a 50 mV electrode step with a 2 ms settle pulse, band low | ms | at most 10 | 0.1379 | 0.1773 | 0.11 | 0.187 | 0.1774 | ss_85c_1v6 | 9.81 | met | extracted core |
+| Out within 10 mV of its rest level after a 10 us supply ramp from 0 V, settle high for 10 ms, band low | ms | at most 20 | 0.1148 | 0.2012 | 0.07131 | 0.6946 | 0.06363 | ss_85c_1v6 | 19.3 | met | extracted core |
+| Out back within 10 mV of rest after a 50 mV electrode step with a 2 ms settle pulse, band low | ms | at most 10 | 0.318 | 0.571 | 0.2105 | 0.5533 | 0.3597 | slow_cold | 9.43 | met | extracted core |
+| THD of out with the 0.5 mVpp 1 kHz input on the leads through power-up, settle high for 10 ms and the release of S_G, from 5 ms after the release, four phases and both bands | % | at most 1 | 0.01724 | 0.01729 | 0.06591 | 0.01404 | 0.1031 | ff_85c_1v6_rc_high | 0.897 | met | extracted core |
 | Phase margin of the vcm05 follower, worse of idle and with both electrodes on it through S_L | deg | at least 55 | 94.64 | 95.47 | 94.1 | 95.89 | 95.49 | fast_hot | 39.1 | met | extracted core |
-| Phase margin of the gain OTA with C_f shorted by S_G | deg | at least 55 | 78.86 | 80.3 | 76.11 | 77.18 | 81.09 | fast_hot | 21.1 | met | extracted core |
-| Midband gain at 1 kHz, typical, band high | dB | at least 59 and at most 61 at tt | 59.99 |  |  |  |  | tt | 0.99 | met | extracted core |
-| Midband gain at 1 kHz, every corner, band high | dB | at least 58 and at most 62 | 59.99 | 59.98 | 59.94 | 60.02 | 60.03 | fast_hot | 1.94 | met | extracted core |
-| High-pass corner (-3 dB) set by the offset servo, band high | Hz | at least 100 and at most 250 | 154.8 | 110.4 | 213 | 160.6 | 127.5 | slow_cold | 10.4 | met | extracted core |
-| Low-pass corner (-3 dB), band high | Hz | at least 10000 | 15,909 | 11,933 | 21,695 | 16,738 | 12,650 | slow_cold | 1,933 | met | extracted core |
-| Shift of f_hp when gmin is ten times lower, band high | % | at most 2 | 0.0005406 | not measured | 0.0005542 | 0.00002415 | 0.0005607 | ff_85c_1v6_rc_high | 2 | unmet | extracted core |
+| Phase margin of the gain OTA with C_f shorted by S_G | deg | at least 55 | 79.07 | 80.64 | 76.27 | 77.53 | 80.92 | fast_hot | 21.3 | met | extracted core |
+| Midband gain at 1 kHz, typical, band high | dB | at least 59 and at most 61 at tt | 59.99 |  |  |  |  | tt | 0.993 | met | extracted core |
+| Midband gain at 1 kHz, every corner, band high | dB | at least 58 and at most 62 | 59.99 | 59.99 | 59.94 | 60.03 | 60.04 | fast_hot | 1.94 | met | extracted core |
+| High-pass corner (-3 dB) set by the offset servo, band high | Hz | at least 100 and at most 250 | 154.9 | 110.5 | 213.1 | 160.6 | 127.6 | slow_cold | 10.5 | met | extracted core |
+| Low-pass corner (-3 dB), band high | Hz | at least 10000 | 15,555 | 11,710 | 21,157 | 16,331 | 12,334 | slow_cold | 1,710 | met | extracted core |
+| Shift of f_hp when gmin is ten times lower, band high | % | at most 2 | 0.0004443 | not measured | 0.0005762 | 0.0001207 | 0.0006439 | ff_85c_1v6_rc_high | 2 | unmet | extracted core |
 | Input-referred noise, 100 Hz to 10 kHz, band high; the bench prints the servo's share | uVrms | at most 6 at tt | 3.881 |  |  |  |  | tt | 2.12 | met | extracted core |
 | Input-referred noise, stretch, band high | uVrms | at most 4 at tt | 3.881 |  |  |  |  | tt | 0.119 | met | extracted core |
-| Channel CMRR at 1 kHz, worst of the mismatch samples at 27 C, band high | dB | at least 58 at tt | 78.1 |  |  |  |  | tt | 20.1 | met | extracted core |
-| PSRR at 1 kHz, band high | dB | at least 50 | 85.98 | 85.29 | 86.48 | 83.82 | 84.78 | ss_85c_1v6 | 33.8 | met | extracted core |
-| THD of the 0.5 Vpp output at 1 kHz, band high | % | at most 1 | 0.02665 | 0.02277 | 0.03671 | 0.02695 | 0.04326 | ff_85c_1v6_rc_high | 0.957 | met | extracted core |
-| Transient gain, 0.5 mVpp 1 kHz through the electrode networks, typical, band high | dB | at least 59 and at most 61 at tt | 59.99 |  |  |  |  | tt | 0.987 | met | extracted core |
+| Channel CMRR at 1 kHz, worst of the mismatch samples at 27 C, band high | dB | at least 58 at tt | 78.17 |  |  |  |  | tt | 20.2 | met | extracted core |
+| PSRR at 1 kHz, band high | dB | at least 50 | 85.93 | 85.9 | 86.48 | 83.82 | 84.78 | ss_85c_1v6 | 33.8 | met | extracted core |
+| THD of the 0.5 Vpp output at 1 kHz, band high | % | at most 1 | 0.0267 | 0.02272 | 0.03674 | 0.02699 | 0.04332 | ff_85c_1v6_rc_high | 0.957 | met | extracted core |
+| Transient gain, 0.5 mVpp 1 kHz through the electrode networks, typical, band high | dB | at least 59 and at most 61 at tt | 59.99 |  |  |  |  | tt | 0.99 | met | extracted core |
 | Transient gain, 0.5 mVpp 1 kHz through the electrode networks, every corner, band high | dB | at least 58 and at most 62 | 59.99 | 59.98 | 59.94 | 60.02 | 60.03 | fast_hot | 1.94 | met | extracted core |
-| Supply current at 1.8 V, typical, band high | uA | at most 180 at tt | 119.6 |  |  |  |  | tt | 60.4 | met | extracted core |
-| DC differential input range, the lesser edge of 1 dB gain loss, band high | mV | at least 50 | 95.07 | 80.11 | 85.4 | 105.6 | 95.05 | slow_cold | 30.1 | met | extracted core |
-| Out within 10 mV of its rest level after a 10 us supply ramp from 0 V, settle high for 10 ms, band high | ms | at most 20 | 0.01138 | 0.05525 | 0.01027 | 0.01344 | 0.01301 | slow_cold | 19.9 | met | extracted core |
-| Out back within 10 mV of rest after a 50 mV electrode step with a 2 ms settle pulse, band high | ms | at most 10 | 0.1168 | 0.1312 | 0.107 | 0.126 | 0.1298 | slow_cold | 9.87 | met | extracted core |
-| Out back within 10 mV of rest after a 5 mV electrode step with no settle pulse, band high | ms | at most 30 | 7.349 | not measured | not measured | not measured | not measured | tt | 22.7 | unmet | extracted core |
-| Phase margin of the servo loop, worse of band edge and fast mode | deg | at least 55 | 87.99 | 87.89 | 88.03 | 87.95 | 88.15 | slow_cold | 32.9 | met | extracted core |
-| Phase margin of the INA's follower loops with the servo on, worse of differential and common mode | deg | at least 55 | 70.89 | 77 | 62.02 | 66.82 | 71.81 | fast_hot | 7.02 | met | extracted core |
+| Supply current at 1.8 V, typical, band high | uA | at most 180 at tt | 119.7 |  |  |  |  | tt | 60.3 | met | extracted core |
+| DC differential input range, the lesser edge of 1 dB gain loss, band high | mV | at least 50 | 95.08 | 80.11 | 90.33 | 105.6 | 90.08 | slow_cold | 30.1 | met | extracted core |
+| Out within 10 mV of its rest level after a 10 us supply ramp from 0 V, settle high for 10 ms, band high | ms | at most 20 | 0.1079 | 0.467 | 0.07246 | 1.028 | 1.561 | ff_85c_1v6_rc_high | 18.4 | met | extracted core |
+| Out back within 10 mV of rest after a 50 mV electrode step with a 2 ms settle pulse, band high | ms | at most 10 | 0.3059 | 0.5162 | 0.2173 | 0.4096 | 0.3088 | slow_cold | 9.48 | met | extracted core |
+| Out back within 10 mV of rest after a 5 mV electrode step with no settle pulse, band high | ms | at most 30 | 7.327 | not measured | not measured | not measured | not measured | tt | 22.7 | unmet | extracted core |
+| Phase margin of the servo loop, worse of band edge and fast mode | deg | at least 55 | 87.44 | 87.69 | 87.36 | 87.63 | 87.46 | fast_hot | 32.4 | met | extracted core |
+| Phase margin of the INA's follower loops with the servo on, worse of differential and common mode | deg | at least 55 | 70.89 | 77 | 62.02 | 66.81 | 71.81 | fast_hot | 7.02 | met | extracted core |
 
 The CMRR rows take the worst of 30 fixed-seed mismatch samples at tt (sample 28). The 300 samples of the record "Mismatch samples" of `make mismatch` are summarised under Mismatch.
 
@@ -115,17 +119,17 @@ The rows that the run did not meet, with signoff's account of each:
 |---|---|---|
 | f_hp_gmin | unmet | 35.4 % at tt against 2 % (f_hp 5.48 mHz at the project's gmin of 1e-14, 3.54 mHz at 1e-15, extracted INA core, signoff run with the servo and the settle circuits), under 0.02 % at fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high, and not measured at slow_cold, where the operating point at 1e-15 falls back to a transient; gmin was raised from 1e-15 because the slow_cold operating point failed there in every bench; three attempts at a lower gmin, five fb_pseudo stacks and the convergence trials are recorded in the design note "gmin and the high-pass corner". |
 | f_hp_gmin_high | unmet | Under 0.001 % at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high in band high, and not measured at slow_cold, where the sweep at gmin 1e-15 fell back to a transient in the last sign-off run (0.039 % in the run before, with the same servo); the convergence trials at 1e-15, three attempts at a lower gmin among them, are recorded in the design note "gmin and the high-pass corner". |
-| step_free_high | unmet | Met at tt (7.35 ms); at the other corners out is not back within 10 mV of rest by the end of the 45 ms run: +20.0 mV at slow_cold, -265 mV at fast_hot, -193 mV at ss_85c_1v6 and -252 mV at ff_85c_1v6_rc_high (signoff run of signoff/kapcuffamp.toml, extracted INA core, the rest from schematics); while out sits at the rail after the 5 mV step, fb_pseudo and its inner n-well nodes take charge that leaves only through the stack's junctions after the servo has nulled ina_out; the design attempts, among them an overload guard that met the row at tt, fast_hot and ss_85c_1v6 but lost the slow_cold operating point in band high, are recorded in the design note "Settle and band control". |
+| step_free_high | unmet | Met at tt (7.33 ms); at the other corners out is not back within 10 mV of rest by the end of the 45 ms run: +32.9 mV at slow_cold, -265 mV at fast_hot, -193 mV at ss_85c_1v6 and -252 mV at ff_85c_1v6_rc_high (signoff run of signoff/kapcuffamp.toml, extracted INA core, the rest from schematics); while out sits at the rail after the 5 mV step, fb_pseudo and its inner n-well nodes take charge that leaves only through the stack's junctions after the servo has nulled ina_out; two design attempts are recorded in the design note "Settle and band control" (Recovery without settle), the second an overload guard that met the row at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high but lost the slow_cold operating point in band high; a third was not made. |
 
 signoff leaves a row out of its table of values when one of its runs gives no value, so the figures of f_hp_gmin, f_hp_gmin_high, step_free_high are read from the logs of the same run.
 
 ## Supply current and area
 
-The channel draws 84.02 uA at tt against a limit of 180 uA (`signoff run signoff/kapcuffamp.toml`, tran bench). The same bench gives at each corner:
+The channel draws 84.06 uA at tt against a limit of 180 uA (`signoff run signoff/kapcuffamp.toml`, tran bench). The same bench gives at each corner:
 
 | Corner | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| Supply current (uA) | 84.02 | 64.27 | 113.2 | 97.26 | 82.28 |
+| Supply current (uA) | 84.06 | 64.32 | 113.2 | 97.3 | 82.35 |
 
 The drawn INA core (ina_open) covers 60,294 um2 (bounding box) with 4,772 fF of extracted wiring, from the last `signoff run signoff/ina.toml` (SIGNOFF PASS). The other blocks are not drawn.
 
@@ -137,7 +141,7 @@ The drawn INA core (ina_open) covers 60,294 um2 (bounding box) with 4,772 fF of 
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high | Worst | From |
 |---|---|---|---|---|---|---|---|---|---|
-| Phase margin of the differential follower loop of the extracted ina_open | deg | at least 55 | 84.57 | 86.61 | 84.32 | 84.72 | 87.49 | fast_hot | extracted core (ina_open alone) |
+| Phase margin of the differential follower loop of the extracted ina_open | deg | at least 55 | 84.56 | 86.48 | 84.32 | 84.72 | 87.49 | fast_hot | extracted core (ina_open alone) |
 
 ## Plots
 
@@ -147,7 +151,7 @@ Figure 1. Differential gain v(out)/(v(sp) - v(sn)) and its phase at tt, slow_col
 
 ![Input-referred noise density](images/noise_density.png)
 
-Figure 2. Input-referred noise density (inoise_spectrum) at tt, from the noise bench of `signoff run signoff/kapcuffamp.toml` (extracted INA core, other blocks from schematics). It integrates to 3.689 uVrms from 100 Hz to 10 kHz.
+Figure 2. Input-referred noise density (inoise_spectrum) at tt, from the noise bench of `signoff run signoff/kapcuffamp.toml` (extracted INA core, other blocks from schematics). It integrates to 3.69 uVrms from 100 Hz to 10 kHz.
 
 ![CMRR under mismatch](images/cmrr_histogram.png)
 
@@ -250,19 +254,19 @@ Figures of the behavioural model from the model bench of `signoff run signoff/ka
 |---|---|---|---|---|---|---|
 | Midband gain (dB) | model | 60.09 | 60.02 | 60.15 | 60.14 | 60.09 |
 |  | transistors | 60.08 | 60.02 | 60.12 | 60.12 | 60.08 |
-| High-pass corner (Hz) | model | 0.0055 | 0.001886 | 1.609 | 1.372 | 1.218 |
-|  | transistors | 0.005484 | 0.001893 | 1.608 | 1.372 | 1.221 |
-| Low-pass corner (Hz) | model | 15,526 | 11,825 | 20,659 | 16,309 | 12,483 |
-|  | transistors | 15,513 | 11,787 | 20,689 | 16,307 | 12,438 |
-| Input noise, 100 Hz to 10 kHz (uVrms) | model | 3.707 | 3.596 | 3.807 | 3.994 | 4.196 |
-|  | transistors | 3.689 | 3.579 | 3.789 | 3.974 | 4.174 |
-| PSRR at 1 kHz (dB) | model | 87.42 | 86.49 | 87.49 | 85.14 | 85.77 |
-|  | transistors | 87.35 | 86.53 | 87.5 | 85.16 | 85.8 |
-| Gain against the transistors (dB) | model | 0.017 | 0.004232 | 0.02567 | 0.01613 | 0.008363 |
+| High-pass corner (Hz) | model | 0.005496 | 0.001886 | 1.609 | 1.371 | 1.217 |
+|  | transistors | 0.005502 | 0.001892 | 1.608 | 1.372 | 1.221 |
+| Low-pass corner (Hz) | model | 15,184 | 11,615 | 20,207 | 15,950 | 12,167 |
+|  | transistors | 15,177 | 11,572 | 20,219 | 15,930 | 12,131 |
+| Input noise, 100 Hz to 10 kHz (uVrms) | model | 3.707 | 3.596 | 3.807 | 3.994 | 4.197 |
+|  | transistors | 3.69 | 3.58 | 3.789 | 3.974 | 4.175 |
+| PSRR at 1 kHz (dB) | model | 87.47 | 86.33 | 87.49 | 85.14 | 85.77 |
+|  | transistors | 87.38 | 86.36 | 87.5 | 85.16 | 85.8 |
+| Gain against the transistors (dB) | model | 0.01614 | 0.002863 | 0.02497 | 0.01522 | 0.006685 |
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| model_gain | at most 0.5 dB | 0.02567 | fast_hot | met |
+| model_gain | at most 0.5 dB | 0.02497 | fast_hot | met |
 | model_gain_corners | at least 58 and at most 62 dB | 60.15 | fast_hot | met |
 
 ## Changes from the original design
@@ -273,13 +277,14 @@ The INA follows the current-mode instrumentation amplifier of the paper "A Singl
 |---|---|---|
 | Amplifier ahead of the AC coupling | The INA is DC-coupled to the leads and the gain stage's C_in blocks the INA offset, so both band corners are set in the gain stage alone, by C_f with fb_pseudo and by the gain stage's loop. | The INA now sees the DC difference between the leads. Its linear DC differential input range is -18.42 to +18 mV at tt, -15.78 to +15.28 mV at slow_cold and -21.47 to +20.17 mV at fast_hot. A 5 mV electrode step takes 93.7 s to bring out back at tt, and after the largest step the INA is linear again only after 68.5 days (50 mV step) at tt (the record "Recovery" of `make recovery`, extracted core). |
 | Input level of 0.5 V | The leads sit at vcm05, about 0.5 V, so that the INA's subtraction mirror keeps its headroom at slow_cold. | The leads sit at 0.502 V at tt, 0.448 V at slow_cold and 0.548 V at ss_85c_1v6 (`signoff run signoff/kapcuffamp.toml`), since vcm05 rises with temperature. The least INA signal-path margin is 68 mV at tt and 57.61 mV at ss_85c_1v6, against the row's 50 mV, after the vcasp diode was widened for it (`signoff run signoff/kapcuffamp.toml`, row ina_margin). |
-| Pseudo-resistors that leak when hot | The leads and the gain stage's feedback are biased through MOS-bipolar pseudo-resistors, whose resistance at 85 C is set by junction leakage and falls by orders of magnitude. | f_hp rises from 0.005484 Hz at tt to 1.608 Hz at fast_hot, against a limit of 250 Hz, and out settles at 0.679 V at fast_hot against vref06 at 0.679 V (`signoff run signoff/kapcuffamp.toml`). Over 30 mismatch samples at fast_hot out sits between 0.6505 V and 0.6908 V (the record "Mismatch samples" of `make mismatch`). One lead_bias element with the electrode capacitor has a time constant of 4.18 h at fast_hot against 66.5 days at tt (the record "Recovery" of `make recovery`). |
+| Pseudo-resistors that leak when hot | The leads and the gain stage's feedback are biased through MOS-bipolar pseudo-resistors, whose resistance at 85 C is set by junction leakage and falls by orders of magnitude. | f_hp rises from 0.005502 Hz at tt to 1.608 Hz at fast_hot, against a limit of 250 Hz, and out settles at 0.679 V at fast_hot against vref06 at 0.679 V (`signoff run signoff/kapcuffamp.toml`). Over 30 mismatch samples at fast_hot out sits between 0.6505 V and 0.6908 V (the record "Mismatch samples" of `make mismatch`). One lead_bias element with the electrode capacitor has a time constant of 4.18 h at fast_hot against 66.5 days at tt (the record "Recovery" of `make recovery`). The netlists leave out the junctions of the floating n-wells to the substrate, which lift out above vref06 when hot, so this level holds without them. |
 | 1.8 V devices | The kit's 1.8 V devices replace the original's 2.5 V process, and the channel must work from 1.6 V. | The least INA signal-path margin is 57.61 mV at ss_85c_1v6 (`signoff run signoff/kapcuffamp.toml`, row ina_margin), where the tail and its cascode share what is left above the leads at 1.6 V. |
 | Low-threshold input pairs | The INA's input pairs are pfet_01v8_lvt, whose lower V_SG leaves room above the leads for the tail and its cascode at 1.6 V. | The pairs are large and carry most of the noise, 2.73 of the 3.69 uVrms at tt (`signoff run signoff/kapcuffamp.toml`, noise bench), and the tail cascodes set the least margin at the 1.6 V corners above. |
 | Gain split | The INA has a gain of -20 V/V and the gain stage -53 V/V (C_in of 53 units over C_f of 1). The DC-coupled INA must keep its output in range with the lead offset at its input, and the gain stage, behind C_in, supplies the rest. | The INA's gain carries the lead offset onto ina_out, which bounds the DC input range above, and the gain stage adds 0.79 uVrms to the input noise at tt (`signoff run signoff/kapcuffamp.toml`). |
-| Supply current | The INA tails run at 10 uA a side to bring the input noise under the stretch row of 4 uVrms. | The channel draws 84.02 uA at tt against a limit of 180 uA, and 113.2 uA at fast_hot, the highest of the sign-off corners (`signoff run signoff/kapcuffamp.toml`, tran bench). |
-| Settle pin | A power-up or an artefact leaves the electrode capacitors and C_f charged, and through the pseudo-resistors alone the channel took seconds to years to recover. S_L ties both leads to vcm05, a class AB vcm_ota charges the electrodes, and S_G shorts C_f until about 5 ms after settle falls. | A host pin and its sequence. The output holds its rest level, and carries no signal, while settle is high and for about 5 ms after. The worst powerup_low is 0.01301 ms at slow_cold and the worst step_settle_low 0.187 ms at ss_85c_1v6 (`signoff run signoff/kapcuffamp.toml`). |
-| Offset servo and band pin | With band high a Gm-C integrator on ina_out and a transconductor into x_p and x_n set a band edge between 100 and 250 Hz, so mains and electrode drift no longer pass at the full gain, and widen the DC input range. | The supply current at tt rises from 84.02 uA to 119.6 uA and the input noise from 3.69 to 3.88 uVrms in band high (`signoff run signoff/kapcuffamp.toml`). The integrating capacitor takes about 28,000 um2 (schematic estimate, not drawn). |
+| Supply current | The INA tails run at 10 uA a side to bring the input noise under the stretch row of 4 uVrms. | The channel draws 84.06 uA at tt against a limit of 180 uA, and 113.2 uA at fast_hot, the highest of the sign-off corners (`signoff run signoff/kapcuffamp.toml`, tran bench). |
+| Settle pin | A power-up or an artefact leaves the electrode capacitors and C_f charged, and through the pseudo-resistors alone the channel took seconds to years to recover. S_L ties both leads to vcm05, a class AB vcm_ota charges the electrodes, and S_G shorts C_f until about 5 ms after settle falls. | A host pin and its sequence. The output stays near its rest level, and carries the signal at unity gain at most, while settle is high and after it falls, about 5 ms at tt, longer at slow_cold and shorter at fast_hot. The worst powerup_low is 0.6946 ms at ss_85c_1v6 and the worst step_settle_low 0.571 ms at slow_cold (`signoff run signoff/kapcuffamp.toml`). |
+| Reference tracking while settling | With vref06 as the gain OTA's reference while S_G is closed, C_in kept the value of ina_out at the release, signal included, and out then sat up to 0.25 V from rest for the seconds that fb_pseudo takes. While S_G is closed the OTA now follows a copy of ina_out whose DC a resistor fading with the release ramp returns to vref06, so C_in keeps only the DC of ina_out. | The worst THD after the release with the signal on the leads is 0.1031 % at ff_85c_1v6_rc_high (`signoff run signoff/kapcuffamp.toml`, row thd_release). The cell adds 31 nA, about 9 pF of MIM capacitors (schematic estimate, not drawn) and 300 kOhm of res_high_po, and the follower's margin with S_G closed is 76.27 deg at fast_hot (`signoff run signoff/kapcuffamp.toml`, row pm_gain_settle). |
+| Offset servo and band pin | With band high a Gm-C integrator on ina_out and a transconductor into x_p and x_n set a band edge between 100 and 250 Hz, so mains and electrode drift no longer pass at the full gain, and widen the DC input range. | The supply current at tt rises from 84.06 uA to 119.7 uA and the input noise from 3.69 to 3.88 uVrms in band high (`signoff run signoff/kapcuffamp.toml`). The integrating capacitor takes about 28,000 um2 (schematic estimate, not drawn). |
 | Anti-series lead elements with S_L in an isolated p-well | One pseudo-resistor element per lead conducted only while its lead was above vcm05, and an NMOS switch on the substrate would have pulled the leads by its junction leakage. | Each lead's DC path is now set by the drain junction of S_L at zero bias, and the two floating n-wells of each pair leak into the substrate by an amount that no model carries. The drawn INA core grows to 60,294 um2 (`signoff run signoff/ina.toml`). |
 
 ## Open items
@@ -288,7 +293,7 @@ The items still unmet or not built, as signoff/pending lists them:
 
 | Item | State |
 |---|---|
-| kapcuffamp:spec:f_hp_gmin | 35.4 % at tt against 2 % (f_hp 5.48 mHz at the project's gmin of 1e-14, 3.54 mHz at 1e-15, extracted INA core, signoff run with the servo and the settle circuits), under 0.02 % at fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high, and not measured at slow_cold, where the operating point at 1e-15 falls back to a transient; gmin was raised from 1e-15 because the slow_cold operating point failed there in every bench; three attempts at a lower gmin, five fb_pseudo stacks and the convergence trials are recorded in the design note "gmin and the high-pass corner" |
+| kapcuffamp:spec:f_hp_gmin | 35.2 % at tt against 2 % (f_hp 5.50 mHz at the project's gmin of 1e-14, 3.57 mHz at 1e-15, extracted INA core, signoff run with the servo, the settle circuits and gain_track), under 0.04 % at fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high, and not measured at slow_cold, where the operating point at 1e-15 falls back to a transient; gmin was raised from 1e-15 because the slow_cold operating point failed there in every bench; three attempts at a lower gmin, five fb_pseudo stacks and the convergence trials are recorded in the design note "gmin and the high-pass corner" |
 | kapcuffamp:spec:f_hp_gmin_high | under 0.001 % at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high in band high, and not measured at slow_cold, where the sweep at gmin 1e-15 fell back to a transient in the last sign-off run (0.039 % in the run before, with the same servo); the convergence trials at 1e-15, three attempts at a lower gmin among them, are recorded in the design note "gmin and the high-pass corner" |
-| kapcuffamp:spec:step_free_high | met at tt (7.35 ms); at the other corners out is not back within 10 mV of rest by the end of the 45 ms run: +20.0 mV at slow_cold, -265 mV at fast_hot, -193 mV at ss_85c_1v6 and -252 mV at ff_85c_1v6_rc_high (signoff run of signoff/kapcuffamp.toml, extracted INA core, the rest from schematics); while out sits at the rail after the 5 mV step, fb_pseudo and its inner n-well nodes take charge that leaves only through the stack's junctions after the servo has nulled ina_out; two design attempts are recorded in the design note "Settle and band control" (Recovery without settle), the second an overload guard that met the row at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high but lost the slow_cold operating point in band high; a third was not made |
-| records | not rerun on the settle circuits: make crossings, make recovery, make mismatch (with 30 cmrr samples in band high at tt, step_settle at slow_cold and fast_hot, and the slow_cold seeds 11 and 28), make record in band high; the datasheet and README do not yet give the pins with the host's sequence or the band-high columns |
+| kapcuffamp:spec:step_free_high | met at tt (7.33 ms); at the other corners out is not back within 10 mV of rest by the end of the 45 ms run: +32.9 mV at slow_cold, -265 mV at fast_hot, -193 mV at ss_85c_1v6 and -252 mV at ff_85c_1v6_rc_high (signoff run of signoff/kapcuffamp.toml, extracted INA core, the rest from schematics); while out sits at the rail after the 5 mV step, fb_pseudo and its inner n-well nodes take charge that leaves only through the stack's junctions after the servo has nulled ina_out; two design attempts are recorded in the design note "Settle and band control" (Recovery without settle), the second an overload guard that met the row at tt, fast_hot, ss_85c_1v6 and ff_85c_1v6_rc_high but lost the slow_cold operating point in band high; a third was not made |
+| records | not rerun on the settle circuits: make crossings, make recovery, make mismatch (with 30 cmrr samples in band high at tt, step_settle at slow_cold and fast_hot, and the slow_cold seeds 11 and 28), make record in band high; the records still describe the circuit with one lead element per lead and no servo, and the datasheet marks them so; make crossings was not tried with the rows that carry a band parameter |

@@ -4,11 +4,13 @@ The control block turns the two 1.8 V CMOS pins, settle and band, into the compl
 
 Each pin passes through two inverters. settle_lo is the complement of settle and drives the reset of the delay and the servo's switches, and settle_hi follows settle and drives S_L (two W/L = 4/0.5 gates in lead_bias) and the servo's switches. band_lo and band_hi are made in the same way. The inverters use L = 0.5 um, which keeps their leakage at fast_hot low and still switches 100 fF within 6 ns.
 
-release_hi closes S_G with settle and opens it about 5 ms after settle falls. The delay capacitor CD (cap_mim_m3_1, 44 um x 44 um, about 3.9 pF) on the net ramp is held at vdd by the PMOS MR while settle is high. When settle falls, MR turns off and MK discharges ramp with about 1 nA. A six-transistor Schmitt trigger senses ramp, and release_hi is its output through one inverter, with release_lo one inverter later. The delay is
+release_hi closes S_G with settle and opens it about 5 ms after settle falls at tt. The delay capacitor CD (cap_mim_m3_1, 44 um x 44 um, about 3.9 pF) on the net ramp is held at vdd by the PMOS MR while settle is high. When settle falls, MR turns off and MK discharges ramp with about 1 nA. A six-transistor Schmitt trigger senses ramp, and release_hi is its output through one inverter, with release_lo one inverter later. The delay is
 
     t_release = C_D (vdd - V_L) / I_D,   I_D = ib / 1024
 
-where V_L is the Schmitt trigger's low threshold (0.37 V at slow_cold, 1.6 V). I_D comes from ib, a 1 uA sink of the constant-gm core, divided by 32 in the PMOS mirror MD1/MD2 and again by 32 in the NMOS mirror MD3/MK, all of 1 um fingers. Because I_D follows T/R_S while vdd - V_L follows vdd, the corners move the delay only between 4.15 and 6.03 ms.
+where V_L is the Schmitt trigger's low threshold (0.37 V at slow_cold, 1.6 V). I_D comes from ib, a 1 uA sink of the constant-gm core, divided by 32 in the PMOS mirror MD1/MD2 and again by 32 in the NMOS mirror MD3/MK, all of 1 um fingers. With an ideal 1 uA on ib the corners move the delay between 4.31 and 6.22 ms. In the channel ib comes from the core, and the delay is longer than that at slow_cold and shorter at fast_hot (8.01 ms and 3.28 ms in the thd_release runs of the sign-off, 4.54 to 5.07 ms at the other three corners).
+
+ramp is also a port. The gain stage's gain_track divides it onto its fade node (CA and CB, 0.11 pF in series), which lengthens the delay by 3 to 4 %, and follows it to fade its tracking resistor by the time S_G opens (gain stage note).
 
 A plain RC was not used. At 5 ms, a 4 pF capacitor needs about 1.2 GOhm, which in res_high_po is several million squares, and even a 100 pF capacitor would need 50 MOhm, about 150,000 squares or 54 mm of 0.35 um poly. An RC ramp also reaches an inverter's threshold through milliseconds of crossover current, and it can chatter there. The Schmitt trigger switches once (checked at slow_cold, where the ramp is slowest), and its long input stack (L = 4 um) limits the current drawn while ramp passes between the thresholds to 43 to 240 nA averaged over the 10 ms after settle falls.
 
@@ -38,40 +40,53 @@ When settle rises, MR pulls ramp to vdd, and release_hi follows within 0.6 us. A
 | ib | bias | the core sinks 1 uA | feeds the delay current |
 | settle_hi, settle_lo | out | 0 or vdd | settle and its complement |
 | release_hi, release_lo | out | 0 or vdd | S_G's gate and the dummy's gate |
+| ramp | out | vdd down to vss | the delay ramp, for the gain stage's fade divider |
 | band_hi, band_lo | out | 0 or vdd | band and its complement |
 
 ## Results
 
-From benches/blocks/control_block.sp, made with `signoff sim benches/blocks/blocks.toml control_block --corner CORNER`, schematic with wire loads. The pins are driven from sources with 10 ns edges through 100 Ohm, ib is an ideal 1 uA sink, and the outputs carry 100 fF (settle_hi), 60 fF (settle_lo, band_hi, band_lo) and 35 fF (release_hi, release_lo). Settle falls at 0.1 ms and rises at 10 ms, and band rises at 50 us.
+From benches/blocks/control_block.sp, made with `signoff sim benches/blocks/blocks.toml control_block --corner CORNER`, schematic with wire loads. The pins are driven from sources with 10 ns edges through 100 Ohm, ib is an ideal 1 uA sink, and the outputs carry 100 fF (settle_hi), 60 fF (settle_lo, band_hi, band_lo), 35 fF (release_hi, release_lo) and 140 fF (ramp, the gain stage's divider and its wiring). Settle falls at 0.1 ms and rises at 10 ms, and band rises at 50 us.
 
 | Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| Release delay after settle falls (ms) | 4.90 | 6.03 | 4.15 | 5.17 | 4.31 |
-| release_hi rise after settle rises (us) | 0.33 | 0.56 | 0.19 | 0.47 | 0.37 |
+| Release delay after settle falls (ms) | 5.09 | 6.22 | 4.31 | 5.36 | 4.45 |
+| release_hi rise after settle rises (us) | 0.32 | 0.59 | 0.20 | 0.49 | 0.45 |
 | settle_hi fall after settle falls (ns) | 4.4 | 6.0 | 3.8 | 5.3 | 4.7 |
 | band_hi rise after band rises (ns) | 2.5 | 4.1 | 1.7 | 3.9 | 3.0 |
 | Static current beside ib, settle high (nA) | 35 | 31 | 76 | 33 | 56 |
 | Static current beside ib, settle low (nA) | 34 | 30 | 75 | 31 | 55 |
-| Mean current beside ib, 10 ms after settle falls (nA) | 98 | 43 | 237 | 65 | 99 |
+| Mean current beside ib, 10 ms after settle falls (nA) | 100 | 44 | 244 | 66 | 100 |
 
-The static current is mostly the 31 nA of the divider, which follows the bias current. The gain stage's output step when S_G opens is in the gain stage note (below 0.8 mV at every corner), and the release delay measured there through the gain stage agrees with this table.
+The static current is mostly the 31 nA of the divider, which follows the bias current. The gain stage's output step when S_G opens is in the gain stage note (at most 1.0 mV at every corner), and the release delay measured there through the gain stage agrees with this table.
 
 ## In the channel
 
 S_L sits in the drawn INA core: two nfet_01v8 of 4/0.5 from the leads to vcm05 in one p-well on vcm05 over a deep n-well on vdd. Magic's extraction makes no device of the p-well to deep n-well junction, so the diode stands beside the core in kapcuffamp_open (and in the ina wrapper for the block benches) as diode_pw2nd_05v5 from vcm05 to vdd with the drawn 216.7 um2 and 62.95 um. The channel benches drive settle and band from pulse sources with 10 ns edges through 100 Ohm and print both leads against vcm05 and the summing node against vref06 at their operating point.
 
-`signoff sim signoff/kapcuffamp.toml ac stab stab_modes powerup step_settle --corner CORNER -j 2` (extracted INA core, the rest from schematics, one corner a run) gave these project rows. The power-up and step times are short because S_G holds out at its rest level from the first microseconds of settle.
+`signoff run signoff/kapcuffamp.toml -j 7` (extracted INA core, the rest from schematics) gave these project rows in band low. The power-up and step times are short because S_G holds out near its rest level from the first microseconds of settle. They grew from about 0.01 ms to the figures below with gain_track. While ina_out still rises after power-up or after the step, h passes part of that rise above its corner near 9 kHz (8 mV for 0.3 ms at ss_85c_1v6 after power-up), and out follows h.
 
 | Row | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
 |---|---|---|---|---|---|
-| powerup_low (ms) | 0.011 | not measured | 0.010 | 0.012 | 0.013 |
-| step_settle_low (ms) | 0.14 | not measured | 0.11 | 0.19 | 0.18 |
-| out against rest 15 ms after the step (mV) | -2.1 | not measured | 0.3 | 0.4 | 0.0 |
-| out against rest 20 ms after power-up (mV) | -1.7 | not measured | 0.8 | 0.5 | 0.2 |
+| powerup_low (ms) | 0.11 | 0.20 | 0.07 | 0.69 | 0.06 |
+| step_settle_low (ms) | 0.32 | 0.57 | 0.21 | 0.55 | 0.36 |
+| out against rest 15 ms after the step (mV) | -2.7 | 1.8 | 0.9 | 0.7 | 0.1 |
+| out against rest 30 ms after power-up (mV) | -2.3 | 3.9 | 1.3 | 0.9 | 0.6 |
 | pm_vcm (deg) | 94.6 | 95.5 | 94.1 | 95.9 | 95.5 |
-| pm_gain_settle (deg) | 79.0 | 80.4 | 76.3 | 77.3 | 81.2 |
+| pm_gain_settle (deg) | 79.1 | 80.6 | 76.3 | 77.5 | 80.9 |
 
-At slow_cold the operating point of every channel bench with a settle-low operating point fails (gmin stepping and source stepping fail and the transient fallback leaves the leads near 0 V and out at the rail), so powerup_low and step_settle_low are not measured there. The tree before these changes fails in the same way at slow_cold in ac, stab, stab_modes, powerup and step_settle with the extracted core, while the schematic core converged. The gain stage's loop is closed at DC only through the stack, whose conductance at slow_cold is below gmin, and a 1 TOhm resistor from sum to out in a test deck makes the operating point converge, where 100 TOhm does not. Any change at the stack or at vref06 (the well diode alone, or a clear switch) moves the schematic case across the same edge. Nodesets on the leads, the stack and sum, itl1, gminsteps, pivtol and KLU did not help.
+With gmin at 1e-15 the operating point of every channel bench with a settle-low operating point failed at slow_cold (gmin stepping and source stepping failed, and the transient fallback left the leads near 0 V and out at the rail). The gain stage's loop is closed at DC only through the stack, whose conductance at slow_cold is below gmin, and a 1 TOhm resistor from sum to out in a test deck made the operating point converge, where 100 TOhm did not. Nodesets on the leads, the stack and sum, itl1, gminsteps, pivtol and KLU did not help. The spice options now set gmin to 1e-14 (doc/notes/gmin.md).
+
+### Release under signal
+
+The row thd_release drives the 0.5 mVpp, 1 kHz differential sine through both electrode networks from power-up, holds settle high for the first 10 ms, lets S_G open by itself, and takes THD over the whole cycles from 5 ms after the release to 32 ms, at four phases of the sine and in both bands. While S_G is closed the gain OTA follows gain_track's copy of ina_out (gain stage note), so C_in keeps the DC of ina_out and not the signal on it. `signoff run signoff/kapcuffamp.toml -j 7` gave:
+
+| Figure | tt | slow_cold | fast_hot | ss_85c_1v6 | ff_85c_1v6_rc_high |
+|---|---|---|---|---|---|
+| Release after settle falls (ms) | 5.07 | 8.01 | 3.28 | 4.61 | 4.54 |
+| THD, worst of both bands and four phases (%) | 0.017 | 0.017 | 0.066 | 0.014 | 0.103 |
+| out against rest after the release, least and greatest (mV) | -18.4, -6.0 | -15.9, +0.5 | -26.7, +4.1 | -29.7, +5.4 | -36.5, +15.6 |
+
+A copy of the deck with a second settle pulse of 2 ms at 30 ms, run outside the sign-off in band low at tt, slow_cold and ff_85c_1v6_rc_high (`signoff sim ... thd_release --at band=0`), released S_G 7.07, 10.01 and 6.54 ms after the pulse and gave the same THD and offsets as after power-up within 0.001 percentage points and 0.7 mV.
 
 ### Release after an overload
 
@@ -94,7 +109,7 @@ A third attempt was not made. The row stands in signoff/pending with these figur
 
 ## Failures and fixes
 
-- With CD of 42 um x 42 um the delay was 4.48 ms at tt. 44 um x 44 um gives 4.90 ms and keeps every corner between 4.15 and 6.03 ms.
+- With CD of 42 um x 42 um the delay was 4.48 ms at tt. 44 um x 44 um gave 4.90 ms at tt with an ideal 1 uA on ib, before the gain stage's divider was added to ramp.
 - With L = 0.15 um in the pin inverters the static current reached 327 nA at fast_hot and 167 nA at ff_85c_1v6_rc_high, from the short devices' leakage. L = 0.5 um brings it to 75 and 55 nA.
 - step_settle_low was not settled at fast_hot: out 12.5 mV below rest 15 ms after the step, and 6.9 mV and 4.9 mV at the two crossings, from the charge left on the stack (Release after an overload). Three design attempts followed, each run with `signoff sim signoff/kapcuffamp.toml step_settle powerup --corner CORNER`.
   1. Clear switches on well_a and well_b to out (two nfet_01v8 of 0.42/0.15 on release_hi). Out against rest at the end of step_settle was -1.03 mV at tt, 0.85 mV at fast_hot, 0.56 mV at ss_85c_1v6 and -0.07 mV at ff_85c_1v6_rc_high, but powerup at tt ended 13.3 mV from rest. A step of +14.4 mV at the release came from the 20 us time step of the trapezoidal powerup bench (0.42 mV with a 1 us step), with middle stuck 0.2 V low since power-up.
