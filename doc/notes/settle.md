@@ -86,7 +86,7 @@ The row thd_release drives the 0.5 mVpp, 1 kHz differential sine through both el
 | THD, worst of both bands and four phases (%) | 0.017 | 0.017 | 0.066 | 0.014 | 0.103 |
 | out against rest after the release, least and greatest (mV) | -18.4, -6.0 | -15.9, +0.5 | -26.7, +4.1 | -29.7, +5.4 | -36.5, +15.6 |
 
-A copy of the deck with a second settle pulse of 2 ms at 30 ms, run outside the sign-off in band low at tt, slow_cold and ff_85c_1v6_rc_high (`signoff sim ... thd_release --at band=0`), released S_G 7.07, 10.01 and 6.54 ms after the pulse and gave the same THD and offsets as after power-up within 0.001 percentage points and 0.7 mV.
+A copy of the deck with a second settle pulse of 2 ms at 30 ms, run outside the sign-off in band low at tt, slow_cold and ff_85c_1v6_rc_high (`signoff sim ... thd_release --at band=0`), released S_G 5.07, 8.01 and 4.54 ms after the pulse fell and gave the same THD and offsets as after power-up within 0.001 percentage points and 0.7 mV.
 
 ### Release after an overload
 
