@@ -22,7 +22,7 @@ gain_switch holds the fast-settle switch S_G across C_f. S_G is an nfet_01v8 of 
 
 While S_G is closed the stage is a follower, and C_in charges to ina_out against the OTA's reference. With vref06 as that reference, C_in would keep the value of ina_out at the instant S_G opens, signal included, and out would keep 53 times that sample for the seconds that fb_pseudo takes to return it (up to 0.25 V with 0.5 mVpp on the leads). gain_track gives the OTA another reference while S_G is closed. h is a copy of ina_out through RR and CH (5.1 pF) whose DC is returned to vref06 by MRH, so the follower holds sum at vref06 plus the signal part of ina_out, and C_in stores the DC part alone. When S_G opens, MSR returns the OTA's reference to vref06 and the output starts from rest.
 
-MRH must follow the DC of ina_out while settle is high and while the INA and the servo settle after it falls, and must no longer follow the signal when S_G opens. Its gate, fade, is held at the level of the replica MTR (four fingers of MRH's size at 31 nA from MU) while settle is high, which puts the corner of h near 9 kHz. When settle falls, MUS opens and fade follows the control block's ramp through the divider CA and CB, which passes 0.19 of its fall. Every 35 mV or so of fade lowers MRH's conductance e times, so the corner falls exponentially, by about 7 e-folds up to the release. Because ramp also times the release, the number of e-folds, 0.19 (vdd - V_L) / (n V_T), does not depend on the delay current, and the fade keeps pace with the release at every corner. fade falls by 29 to 89 mV/ms at the sign-off corners, and one e-fold takes roughly 0.45 to 1 ms. That is slow against the 1 kHz signal, which leaves little of its phase in h, and the corner stays above the servo's band edge long enough for h to follow the step that the servo leaves on ina_out at the end of settle.
+MRH must follow the DC of ina_out while settle is high and while the INA and the servo settle after it falls, and must no longer follow the signal when S_G opens. Its gate, fade, is held at the level of the replica MTR (four fingers of MRH's size at 31 nA from MU) while settle is high, which by calculation puts the corner of h near 9 kHz. When settle falls, MUS opens and fade follows the control block's ramp through the divider CA and CB, which passes 0.19 of its fall. Every 35 mV or so of fade lowers MRH's conductance e times, so the corner falls exponentially, by about 7 e-folds up to the release (an estimate from the equation below). Because ramp also times the release, the number of e-folds, 0.19 (vdd - V_L) / (n V_T), does not depend on the delay current, and the fade keeps pace with the release at every corner. In trial runs of thd_release with fade saved (`signoff sim`, tt, slow_cold, fast_hot and ss_85c_1v6, band low), fade fell by 29 to 89 mV/ms, and one e-fold takes roughly 0.45 to 1 ms. That is slow against the 1 kHz signal, which leaves little of its phase in h, and the corner stays above the servo's band edge long enough for h to follow the step that the servo leaves on ina_out at the end of settle.
 
 While S_G is closed, sum also reaches the OTA's non-inverting input, through C_in into ina_out (47 kOhm of R_F) and on through CH, which opens a second loop through the OTA. RR (300 kOhm) and CX (3.3 pF) make a 160 kHz low-pass ahead of CH, so that little of it is left near the 0.6 MHz crossover. Without them pm_gain_settle read 36.2 degrees at tt and 33.9 degrees at fast_hot. At 1 kHz the low-pass lags by 0.36 degrees, which by calculation leaves about 1.6 mV at out after the release. The two loops share the OTA's output, so pm_gain_settle and gain_stab break the loop there with S_G closed. A break at the inverting input alone reads the second loop as part of the forward path and gives a phase that wraps through 360 degrees.
 
@@ -122,4 +122,4 @@ With vref06 as the OTA's reference while S_G was closed, C_in kept the value of 
 3. An NMOS and a PMOS across C_f, their gates set by replicas in series on one capacitor so that both carried the same current. The replicas' junctions and the leakage of the reset switches held both gates within 0.3 V of vref06 against ramp currents of tens of picoamperes, the pair never turned off, and out drifted to -134 mV with 3.9 % THD at tt. It was left out.
 4. gain_track with fade discharged by the replica itself and a 0.1 nA sink. fade fell within 0.3 ms, so h stopped following ina_out before the servo's step at the end of settle had decayed, and band high kept -105 to +92 mV at fast_hot. With fade held at the replica level and ramped by the sink alone, both bands were within -26 to +6 mV at tt, fast_hot and slow_cold, but at ss_85c_1v6 the sink was slow against the release delay, h still had a corner near 100 Hz when S_G opened, and out sat -68 to +45 mV from rest. The divider from the control block's ramp replaced the sink.
 
-Without RR and CX, pm_gain_settle read 36.2 degrees at tt and 33.9 degrees at fast_hot, as described above. With RR and CX first placed between h and the OTA's reference, CX loaded h, h carried only 61 % of the signal, and out kept -96 to +82 mV at tt.
+Without RR and CX, pm_gain_settle read 36.2 degrees at tt and 33.9 degrees at fast_hot, as described above. With RR and CX first placed between h and the OTA's reference, CX loaded h (by calculation h then carries about 61 % of the signal), and out kept -96 to +82 mV at tt in band low (thd_release of a `signoff run` stopped before its end).
